@@ -1,0 +1,224 @@
+Design review
+=============
+
+The plan in the architecture went to a design review before any design work
+started. The reviewers had only the requirements (the customer's brief, the
+draft limits and the ``signoff`` manual) and the plan. They worked every
+suspected fault as a concrete failing case at the worst corner with real loads,
+recomputed the budgets, and reported only the faults they could show. The plan
+was then fixed as listed below.
+
+The numbers in the table are estimates from the reviewers' stand-in runs. They
+come from short ngspice runs on stand-in cells of the reviewers' own (kit
+models, schematic netlists) and from the kit's Liberty and LEF. They are not
+measurements of our cells, and our own benches replace them as they run.
+
+The review also worked cases that did not fail. A logic model of the 32-bit
+chain with k = 4 and N = 3 gave a latency of 32 cycles and no errors. The exact
+race bound, the fast corner (t_CQ 124 ps, hold -30 ps), the area budget (ratio
+0.51 to 0.70) and the timing budget at 500 MHz (t_CQ + t_hold about 200 ps at
+the slow corner against a bound of about 355 ps) held as planned.
+
+Findings
+--------
+
+L1 was found before the review, on the phase order, and the review gave it no
+severity. We rate it high, because the chain would move data two places in one
+cycle. The other severities are the review's.
+
+Nothing has been built or run yet. The last column therefore names the test or
+run that will cover each row and the issue that will deliver it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - With k = 4, the phase numbers must fall strictly along a run of plain
+       stages, so a group can hold only three of them. With N = 8, stage 5
+       would fire after stage 4 had been rewritten, and the data would move
+       two places in one cycle.
+     - high
+     - The block uses k = 4 with N = 3 (three stages and a ``tplat_1``
+       boundary stage on phase 1). The chain compiler refuses N > k - 1 with
+       an error, the timing-rule checker checks N <= k - 1, and the k = 4,
+       N = 8 row stays on the pending list with this reason.
+     - * pending: compiler test that N > k - 1 is refused (issue: First routed
+         block: chain compiler, 32-bit TMR chain and kit reference through
+         OpenROAD)
+       * pending: ``timing_rule`` on the generated netlist, and the fault that
+         sets N = 8 and removes the guard (issue: The chain at every corner:
+         chain_shift, the timing rule and the chain faults)
+   * - R1
+     - A phase line carries 33 P inputs (11 ``tplat_1``) and its Metal2, about
+       110 to 150 fF. A width of three inverter delays (about 145 ps at the
+       slow corner) is too short there, a unit AND into 120 fF swings only
+       68 mV, and a ``buf_8``-class stage still leaves the far latch about
+       53 ps short of its write pulse.
+     - high
+     - ``pl_pgen_1`` forms the pulse in a ``buf_16``-class output stage sized
+       for 150 fF, and its width is set from the far-end write requirement at
+       the slow corner (about four inverter delays). It is characterised to
+       200 fF with ``max_capacitance``. The phase nets stay out of clock tree
+       synthesis, because a buffered pulse vanishes. ``pgen_margin`` and
+       ``pgen_margin_mismatch`` hold the width.
+     - The output stage and the width are part of ``pl_pgen_1`` in the first
+       issue. The margin is covered later.
+
+       * pending: ``buf_16``-class output stage and the slow-corner width in
+         ``pl_pgen_1`` (issue: Template and the first central cells: pl_lat_1
+         and pl_pgen_1 through layout and signoff in CI)
+       * pending: stand-in bench printing ``pgen.margin_ps`` into 33 P inputs,
+         and characterisation to 200 fF (issue: Liberty for pl_lat_1 and
+         pl_pgen_1: own ngspice characterisation at three corners)
+       * pending: phase nets kept out of clock tree synthesis (issue: First
+         routed block: chain compiler, 32-bit TMR chain and kit reference
+         through OpenROAD)
+       * pending: ``pgen_margin`` on the extracted phase net with 11
+         ``tplat_1`` at every corner, and ``pgen_margin_mismatch`` with 30
+         samples at the slow corner (issue: The chain at every corner:
+         chain_shift, the timing rule and the chain faults)
+   * - R2
+     - With one P inverter shared by the three copies, a strike on its output
+       during a hold with D opposite to the stored bit opens all three pass
+       gates, and about 22 fC at the slow corner (30 fC at typical) rewrites
+       the bit against 7 to 10 fC for one storage node. A 40 fC strike inside
+       ``pl_pgen_1`` with CLK stopped puts a 303 ps pulse on a phase line, and
+       its 11 stages each take their upstream neighbour's value.
+     - high
+     - Every copy has its own P inverter, and ``seu_mask`` states its charge
+       (50 fC), its shape (5 ps rise, 50 ps fall) and D opposite to the bit.
+       The voter, the phase lines and the generators remain common nodes.
+       Their critical charge is measured and listed in the datasheet, and the
+       upset benches extend to ``tplatv_1`` and the generators when those
+       cells are built.
+     - * pending: per-copy P inverter in ``tplat_1`` and the ``seu_mask``
+         bench (issue: maj3_1 and tplat_1: the voter and the triple-redundant
+         latch, with upset and copy benches)
+       * pending: critical charge of the common nodes, a study figure outside
+         CI (no issue yet)
+       * pending: upset benches for ``tplatv_1`` and the generators, with
+         those cells (no issue yet)
+   * - R3
+     - ``remove_buffers`` in global placement deletes every cell whose
+       function equals its input, so the kit delay cells between the four
+       ``pl_pgen_1`` go (all phases rise together) and so do ``setf_1`` and
+       ``setf_2``. ``buffer_ports`` adds buffers on D and Q, which breaks LVS
+       against the generator's netlist, and the Icarus test fails on a correct
+       chain because kit delay cells have zero delay in Verilog.
+     - high
+     - A PRE_GLOBAL_PLACE hook sets dont_touch on the delay cells, the
+       ``setf`` instances and the phase nets. DONT_BUFFER_PORTS = 1, and
+       FILL_CELLS holds fill cells only. A test holds the routed instances and
+       nets to the generator's, block schematics come only from the generator,
+       phase delays sit inside our own phase cells, and the Icarus phase
+       models carry explicit delays.
+     - * pending: ORFS hook and settings, the routed-netlist test against the
+         generator, and the Icarus PRBS-15 test with explicit phase delays
+         (issue: First routed block: chain compiler, 32-bit TMR chain and kit
+         reference through OpenROAD)
+   * - R4
+     - A race shortens the chain but leaves the stream clean. Forward phase
+       order gives a clean PRBS-15 at a latency of 11 and N = 8 one at 28, and
+       a self-synchronising or best-lag compare counts no errors in either.
+     - high
+     - ``chain.errors`` compares each output with the input exactly 32 cycles
+       earlier. The input is launched a fixed time after CLK, so the latency
+       is 32 at every corner, and every stored bit is read after a clock stop.
+     - * pending: ``chain_shift`` at every corner, and the two chain faults
+         at a release (issue: The chain at every corner: chain_shift, the
+         timing rule and the chain faults)
+   * - R5
+     - A guard gate is a C-element, so swapping its direct and delayed inputs
+       only reorders transistors in series stacks. Both orders block a 380 ps
+       glitch and pass a 400 ps pulse, 0.5 to 2 ps apart, so no bench catches
+       the planted swap and the fault check fails.
+     - high
+     - The swap is planted in the layout and must fail LVS. The bench fault
+       bypasses the delay instead, after which a 300 ps glitch passes.
+     - * pending: the ``setf_1`` swap fault (lvs) and the bypass fault (setf
+         bench), added with ``setf_1`` in the rest of the core (no issue yet)
+   * - R6
+     - With the keeper of copy B cut, a written 1 still reads 0.97 V after
+       3 us and 0.82 V after 10 us at the slow corner, so a hold of a few
+       nanoseconds passes.
+     - medium
+     - After each write the copy holds against D opposite and a 2 fC
+       disturbance and must recover to within 10 % of the rail. It then holds
+       1 ms with the clock stopped. The planted cut is in the keeper.
+     - * pending: ``copy_test`` bench, and the keeper-cut fault in copy B,
+         which must fail lvs and ``copy_test`` (issue: maj3_1 and tplat_1: the
+         voter and the triple-redundant latch, with upset and copy benches)
+   * - R7
+     - 7x7 tables, full constraint searches and one ngspice process a point
+       come to about 16,000 runs for 11 cells at three corners. At 0.7 to
+       2 CPU-s a run, that is about 130 minutes on 2 cores against a budget of
+       15.
+     - high
+     - Our own 5x5 index values (loads to 60 fF, and 200 fF for phase
+       drivers), both edges measured in one run, constraint searches started
+       from the neighbouring result and stopped at 2 ps, and one ngspice
+       process for each cell and corner. CI prints the time of each stage, and
+       each issue reports the total on 2 cores.
+     - * pending: characterisation of ``pl_lat_1`` and ``pl_pgen_1`` at three
+         corners, with its stage time on 2 cores (issue: Liberty for pl_lat_1
+         and pl_pgen_1: own ngspice characterisation at three corners)
+   * - R8
+     - ``chain_shift`` over 200 cycles costs about 26 CPU-minutes at three
+       corners, and each chain-generator fault needs ORFS, extraction and a
+       chain run of about 12 minutes. The N = 8 fault stops at the compiler's
+       guard, and a crash is no catch.
+     - high
+     - The chain bench runs 80 cycles (32 to fill, 48 compared). In CI both
+       chain faults are judged by ``timing_rule``, which reads the phase order
+       and N of the generated netlist, and ``chain_shift`` judges them only at
+       a release. The N = 8 patch removes the guard as well. Mismatch samples
+       run on one generator and its phase net, and critical charge per node
+       moves to the study.
+     - * pending: 80-cycle ``chain_shift`` with its time per corner measured
+         first, ``timing_rule`` on both chain faults, and mismatch on one
+         generator (issue: The chain at every corner: chain_shift, the timing
+         rule and the chain faults)
+       * pending: critical charge per node in the study, outside CI (no issue
+         yet)
+   * - R9
+     - For the 32-bit chain at typical, the phase lines take about 720 fJ a
+       cycle, but the stages' P inverters (about 440 fJ), the generators'
+       output stages (about 640 fJ) and their delay logic (about 360 fJ) bring
+       the clock energy to about 2.2 pJ. Power model (2) with only the line
+       capacitance in C_clk accounts for about 34 % of it.
+     - medium
+     - C_clk of each phase counts the wire, each stage's P-pin capacitance
+       plus its internal energy over V squared, and the generator's own
+       energy. The model is compared at one point with supply-current
+       integration.
+     - * pending: P-pin capacitance and internal energy in the Liberty of
+         ``pl_lat_1`` and ``pl_pgen_1`` (issue: Liberty for pl_lat_1 and
+         pl_pgen_1: own ngspice characterisation at three corners)
+       * pending: comparison with supply-current integration in the study,
+         outside CI (no issue yet)
+
+Where the brief does not hold
+-----------------------------
+
+Two premises of the customer's brief turned out not to hold, and the plan
+departs from them. The brief plants a swap of the direct and delayed inputs of
+``setf_1`` as a swap of asymmetric pins. In a guard gate those two inputs are
+symmetric in function, so the swap moves the filter by a picosecond or two and
+only LVS can see it (R5, and the architecture, section Faults). The brief also
+asks for k = 4 with N = 8 in the block (requirement 6). No phase order makes
+that chain free of races, because four phases can order at most three plain
+stages in a group (L1, and the architecture, section Phase order and
+grouping). The block is built with N = 3, and the N = 8 row stays pending.
+
+Second review
+-------------
+
+Later changes to the architecture get the same review. The cases of the second
+review (C1 to C4) are listed below, in the columns of the table above, once
+each has been run.

@@ -1,0 +1,250 @@
+Layout
+======
+
+Every NIPLA cell is drawn with klayout.db on the row template of the kit's
+``sg13g2_stdcell`` library. It abuts the kit cells in a row and shares their
+rails, ties and wells. Each cell has a generator in ``nipla.layout``, built on
+the shared drawing module ``nipla.layout.draw``, and ``python -m nipla.layout``
+writes the GDS of both cells. We do not generate the cells with PDKMaster and
+c4m-flexcell, because the flexcell canvas set to this template fails the DRC
+deck of the kit on its stock cells (section Flexcell at the template).
+
+Row template
+------------
+
+The template numbers live in ``nipla.template``. The same module measures
+these figures on four kit cells (``sg13g2_inv_1``, ``sg13g2_nand2_1``,
+``sg13g2_a21o_1`` and ``sg13g2_dfrbpq_1``) at their left and right sides and
+reports any figure that is off the template by more than the 5 nm grid. On the
+kit as installed, all four cells agree with the template.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Value
+   * - Row height
+     - 3.78 um
+   * - Site (``CoreSite``)
+     - 0.48 um
+   * - Metal1 rails
+     - 0.44 um wide, centred on y = 0 (VSS) and y = 3.78 (VDD)
+   * - Ties
+     - Activ 0.30 um wide under each rail and centred on it, with a contact
+       every 0.48 um from x = 0.24
+   * - NWell
+     - y = 1.75 to 4.17, 0.24 um past the left and right cell edges
+   * - pSD over the VSS tie
+     - y = -0.18 to 0.18
+   * - pSD over the pMOS
+     - y = 1.76 to 3.60
+   * - pSD past the cell edges
+     - 0.07 um
+   * - Metal1 tracks
+     - horizontal, 0.42 um pitch (nine a row)
+   * - Metal2 tracks
+     - vertical, at x = 0.48 k on the site grid
+
+The VDD tie lies above the pSD edge at 3.60 and is therefore an nSD tie in the
+NWell. The VSS tie is covered by a separate pSD strip.
+
+Device bands
+------------
+
+Between the rails a cell has an nMOS band, a middle band and a pMOS band. The
+device rows are aligned to the middle band, which is the same in both cells
+whatever the device widths.
+
+* The nMOS Activ hangs from y = 1.08 and reaches down to y = 0.48 at most.
+  This keeps the NFET gates 0.30 um from the pSD over the VSS tie (pSD.j).
+* The pMOS Activ stands on y = 2.32 and reaches up to y = 3.30 at most, which
+  keeps the PFET gates 0.30 um inside the pSD edge at 3.60 (pSD.i).
+* The middle band holds three Metal1 levels, A at y = 1.32, M at 1.66 and B at
+  2.00 (line centres).
+
+Gate poly is 0.13 um wide and ends 0.18 um past its Activ (Gat.c). A gate
+takes its input on a 0.30 um poly pad with one contact, and the pads sit at
+level A or B, or at M. Supply columns carry their contacts and a Metal1 strap
+to the rail. A Metal1 strap from the contacts of an nMOS drain can rise to
+level A, and one from a pMOS drain can drop to level B, without crossing the
+other levels.
+
+A net that also drives a gate of the cell can cross the middle band through
+the poly of that gate. Its nMOS strap then ends at level A, its pMOS strap at
+level B, and the gate carries a pad at each level, joined to the straps by
+Metal1 lines. Other nets cross the band with a straight strap from the nMOS
+contacts to the pMOS contacts. A straight strap cuts all three levels, and no
+horizontal Metal1 can pass it inside the cell.
+
+Spacing kept by the generators
+------------------------------
+
+The generators place columns at fixed centre distances:
+
+* A gate stands 0.255 um from a contacted column.
+* A gate stands 0.29 um from a column whose Activ is wider than its own,
+  because Gat.d applies at the step in the Activ.
+* A gate stands 0.39 um from a crossing strap when it carries a pad in the
+  middle band.
+* Blocks are split by a break of 0.51 um between the last strap of one block
+  and the supply column of the next.
+
+pl_lat_1
+--------
+
+``pl_lat_1`` is 11 sites wide. From left to right it holds the pulse inverter,
+which makes the complement of P, the data inverter, the pass gate, the clocked
+keeper, the forward inverter and the output inverter that drives Q. The store
+node drives the forward and output inverters on level M, and the forward
+inverter feeds the keeper on level B. D is a Metal1 pin on the gate pad of the
+data inverter at level M, and Q is the output strap.
+
+The pass gate sits between two straight straps, the data inverter's output and
+the store node, which fence the middle band on both sides. P and its
+complement therefore reach the pass gate on Metal2 inside the cell:
+
+* P runs on a Metal2 U from the gate of the pulse inverter to the nMOS pad of
+  the pass gate at level A, with its bar at y = 0.45 to 0.65. The U is the P
+  pin. It spans the Metal2 tracks at x = 0.96, 1.44 and 1.92, and its bar
+  stays clear of the VSS rail.
+* The complement leaves the output of the pulse inverter on a Metal2 bar at
+  y = 2.85 to 3.05 and drops to the pMOS pad of the pass gate at level B and
+  to the pad of the clocked keeper at level A.
+
+This Metal2 covers x = 0.17 to 2.865 and y = 0.45 to 3.095. Vertical Metal2
+cannot pass over the left 2.9 um of the cell, and only the tracks at x = 3.36
+to 4.80 stay free over it. This is a known cost for the router, which must
+reach P on the U and route past the cell elsewhere.
+
+pl_pgen_1
+---------
+
+``pl_pgen_1`` is 46 sites (22.08 um) wide. A chain of seven inverters delays
+CLK, a NAND of CLK and the chain output forms the pulse, and an output stage of
+three inverters with 2, 5 and 16 fingers drives P. Blocks are split by the
+0.51 um break.
+
+* Each chain output is carried across the middle band by the poly of the next
+  gate, with pads at A and B. No strap crosses the band in the chain, and CLK
+  runs on level M from the pad of the first gate, which is the CLK pin, along
+  the chain to the NAND.
+* The fingers of each output inverter are joined by poly bars at A and B, and
+  its outputs by Metal1 lines at A and B.
+* The 16-finger stage uses straight straps, and its Metal1 line at level A is
+  the P pin.
+
+Cell sizes
+----------
+
+The areas are the figure ``CELL.area_um2`` of
+``signoff run signoff/nipla.toml --only lvs``. The kit's ``sg13g2_dlhq_1`` is
+given for comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Cell
+     - Sites
+     - Width (um)
+     - Area (um2)
+   * - ``pl_lat_1``
+     - 11
+     - 5.28
+     - 19.958
+   * - ``pl_pgen_1``
+     - 46
+     - 22.08
+     - 83.462
+   * - ``sg13g2_dlhq_1`` (kit)
+     - 17
+     - 8.16
+     - 30.84
+
+Flexcell at the template
+------------------------
+
+We set the flexcell ``StdCellCanvas`` to the template with the kit's
+low-voltage devices (``sg13g2_lv_nmos`` and ``sg13g2_lv_pmos``), a height of
+3.78 um, a placement grid of 0.48 um, rails 0.44 um wide and the well edge at
+1.75 um. At this height the canvas generates only with a minimum device width
+of 0.42 um. Both 0.30 and 0.36 um fail with 'Not enough height for fitting one
+row', while our cells use 0.30 um nMOS devices and a 0.15 um pMOS keeper.
+
+The probe ``python -m nipla.layout.flexprobe`` generates five stock cells with
+PDKMaster 0.12.1, c4m-flexcell 0.4.7 and c4m-pdk-ihpsg13g2 0.1.3, flattens
+each into its own GDS, and runs ``signoff run build/flexprobe/probe.toml
+--only drc`` on them, which applies the kit's KLayout deck without the density
+and antenna rules. The figures below were produced on the commit that adds the
+probe. All five cells fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 10 62
+
+   * - Cell
+     - Width (um)
+     - Markers
+     - Rules (markers)
+   * - ``inv_x1``
+     - 1.44
+     - 24
+     - Gat.c 2, pSD.i 1, Cnt.f 2, CntB.a 4, CntB.a1 2, CntB.b2 2, CntB.d 4,
+       CntB.j 2, M1.c1 2, LU.a 1, CntB.h1 2
+   * - ``nand2_x1``
+     - 1.92
+     - 36
+     - Gat.c 4, pSD.i 2, Cnt.j 4, CntB.a 4, CntB.a1 3, CntB.b2 8, CntB.f 2,
+       M1.c1 3, LU.a 1, Cnt.d 2, CntB.h1 3
+   * - ``nsnrlatch_x1``
+     - 2.88
+     - 41
+     - Gat.c 8, pSD.i 4, Cnt.f 4, Cnt.j 8, CntB.a 2, CntB.a1 1, CntB.b2 2,
+       M1.c1 1, LU.a 1, Cnt.b 5, Cnt.d 4, CntB.h1 1
+   * - ``mux2_x1``
+     - 3.84
+     - 96
+     - Gat.c 12, pSD.i 6, Cnt.f 6, Cnt.j 10, CntB.a 8, CntB.a1 4, CntB.b2 14,
+       CntB.d 4, CntB.f 2, CntB.j 2, M1.c1 4, LU.a 1, Gat.d 4, Cnt.d 4,
+       Cnt.g1 2, Cnt.g2 2, CntB.h1 4, M1.b 4, M1.e 3
+   * - ``dff_x1``
+     - 7.68
+     - 185
+     - Gat.c 24, pSD.i 12, Cnt.f 12, Cnt.j 22, CntB.a 4, CntB.a1 6,
+       CntB.b2 22, CntB.d 4, CntB.f 4, CntB.j 2, M1.c1 6, LU.a 1, Gat.d 17,
+       Cnt.b 4, Cnt.d 8, Cnt.g1 7, Cnt.g2 6, CntB.h1 6, M1.b 16, M1.e 2
+
+Most markers lie under or next to the rails, and they come from a few
+constructs:
+
+* Rail placement. Flexcell draws its rails inside the cell, from y = 0 to 0.44
+  and from 3.34 to 3.78, where the kit centres them on y = 0 and 3.78
+  (-0.22 to 0.22 and 3.56 to 4.00). The canvas sets the rail widths but has no
+  parameter for their position.
+* Merged tap under the rail. The Activ under each rail is merged with the
+  source diffusions, and the gate poly runs across it. In ``inv_x1`` the poly
+  then ends 0.075 um past that Activ instead of 0.18 um (Gat.c), and the PFET
+  gate it forms under the VDD rail lies 0.195 um inside the pSD edge instead
+  of 0.30 um (pSD.i). The tap contacts sit on or next to that poly (Cnt.j,
+  Cnt.f, Cnt.d).
+* Contact bars. Where a tap contact overlaps a source contact under the rail,
+  the two merge into one larger contact, which the deck checks as a contact
+  bar (CntB.a, CntB.a1, CntB.b2, CntB.h1) with too little Metal1 endcap
+  (M1.c1). In several cells the bar also reaches or nears the gate poly
+  (CntB.d, CntB.f, CntB.j).
+* The tie. The Activ under the VDD rail lies inside the pMOS pSD. It is p+,
+  and the cell has no NWell tie. The deck finds no nSD tie within 20 um of the
+  PFETs (LU.a, one marker in each cell).
+* Metal1 spacing in the denser cells. In ``mux2_x1`` and ``dff_x1`` the
+  compaction puts horizontal Metal1 0.065 um from the rail edge (M1.b, and
+  M1.e for the wider lines). The canvas has a ``min_m1_space`` option that
+  widens the Metal1 spaces of all cells, and the probe leaves it at its
+  default.
+* Poly and implant spacing in the denser cells. ``mux2_x1`` and ``dff_x1``
+  also have gate poly closer than 0.07 um to Activ (Gat.d) and contacts too
+  close to the pSD edge over the VSS tap (Cnt.g1, Cnt.g2).
+
+The rails, the merged taps and the tie come from the canvas and appear in all
+five cells. We therefore draw the NIPLA cells with klayout.db on the template
+instead.

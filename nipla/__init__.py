@@ -1,0 +1,1 @@
+"""NIPLA: triple-redundant pulsed-latch cells for IHP SG13G2."""

@@ -1,0 +1,45 @@
+# NIPLA
+
+NIPLA (Non-overlapping Interleaved Pulsed-Latch Array) is a library of triple-redundant pulsed-latch cells for long configuration chains on IHP SG13G2. A chain bit is three transmission-gate latches and a majority voter in one row cell, clocked by narrow pulses from a shared generator on k non-overlapping phases. The cells abut the kit's `sg13g2_stdcell` rows (3.78 um height, 0.48 um site, rails on Metal1).
+
+## Cells
+
+| cell | function | state |
+|---|---|---|
+| `pl_lat_1` | pulsed latch, transparent while P is high | drawn, LVS and DRC clean |
+| `pl_pgen_1` | one pulse on P for each rising edge of CLK, drives a 150 fF phase line | drawn, LVS and DRC clean |
+
+The other cells of the library are listed in `signoff/pending` until they are drawn.
+
+## Commands
+
+    make            # build every view, then run signoff on what was built
+    make check      # pytest, then make
+
+`make check` is the test command. CI runs it through `.ci/run`, which installs the Python environment first and prints `signoff/pending` and the time of each stage.
+
+## Sign-off
+
+Sign-off is the command `signoff`, which is installed on the machine and is a required tool. The project configures it in `signoff/nipla.toml`, which includes the locked specification `signoff/nipla.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed, with its reason, in `signoff/pending`.
+
+## Tools
+
+The project needs these on the machine:
+
+- `signoff`, the sign-off command
+- KLayout, Magic, Netgen and ngspice (used by `signoff`, and ngspice by our own benches)
+- the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`
+- Python 3.11, GNU make and patch
+
+Python packages are pinned in `pyproject.toml` and installed by `.ci/run` into `.venv`. Every package that the brief names was served by PyPI at the pinned version: PDKMaster 0.12.1, c4m-flexcell 0.4.7, c4m-pdk-ihpsg13g2 0.1.3, liberty-parser 0.0.29, klayout 0.30.12 and pytest 9.2.0. The cells themselves are drawn with `klayout.db`, because the flexcell canvas at the kit's template does not pass the kit's DRC deck; the layout notes give the probe and its figures.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `nipla/` | Python package: template, layout generators, LEF writer, studies |
+| `cells/` | hand-written CDL schematics |
+| `lef/`, `verilog/` | committed views |
+| `signoff/` | sign-off configuration, locked limits, pending list |
+| `doc/` | design review, layout notes, pulse width note |
+| `tests/` | pytest, `cases/` for own inputs, `faults/` for planted test bugs |
