@@ -26,8 +26,9 @@ L1 was found before the review, on the phase order, and the review gave it no
 severity. We rate it high, because the chain would move data two places in one
 cycle. The other severities are the review's.
 
-Nothing has been built or run yet. The last column therefore names the test or
-run that will cover each row and the issue that will deliver it.
+The last column names the test or run that covers each row. Where the part is
+not built yet, it names what will cover the row and the issue that will deliver
+it.
 
 .. list-table::
    :header-rows: 1
@@ -67,12 +68,11 @@ run that will cover each row and the issue that will deliver it.
        200 fF with ``max_capacitance``. The phase nets stay out of clock tree
        synthesis, because a buffered pulse vanishes. ``pgen_margin`` and
        ``pgen_margin_mismatch`` hold the width.
-     - The output stage and the width are part of ``pl_pgen_1`` in the first
-       issue. The margin is covered later.
-
-       * pending: ``buf_16``-class output stage and the slow-corner width in
-         ``pl_pgen_1`` (issue: Template and the first central cells: pl_lat_1
-         and pl_pgen_1 through layout and signoff in CI)
+     - * ``pl_pgen_1`` has a 16-finger output stage (nMOS 9.6 um, pMOS
+         15.7 um) and a seven-stage chain. ``python -m nipla.study.pulse_width``
+         gives 290 ps at the far latch of the phase-line model at the slow
+         corner, 154 ps over that latch's least write pulse (schematic
+         netlists, see the pulse width note).
        * pending: stand-in bench printing ``pgen.margin_ps`` into 33 P inputs,
          and characterisation to 200 fF (issue: Liberty for pl_lat_1 and
          pl_pgen_1: own ngspice characterisation at three corners)
@@ -97,7 +97,9 @@ run that will cover each row and the issue that will deliver it.
        Their critical charge is measured and listed in the datasheet, and the
        upset benches extend to ``tplatv_1`` and the generators when those
        cells are built.
-     - * pending: per-copy P inverter in ``tplat_1`` and the ``seu_mask``
+     - * ``pl_lat_1`` carries its own pulse inverter (LVS of ``pl_lat_1``
+         in ``signoff run``), so each copy built from it has one.
+       * pending: ``tplat_1`` from three such copies and the ``seu_mask``
          bench (issue: maj3_1 and tplat_1: the voter and the triple-redundant
          latch, with upset and copy benches)
        * pending: critical charge of the common nodes, a study figure outside
@@ -219,6 +221,75 @@ grouping). The block is built with N = 3, and the N = 8 row stays pending.
 Second review
 -------------
 
-Later changes to the architecture get the same review. The cases of the second
-review (C1 to C4) are listed below, in the columns of the table above, once
-each has been run.
+A second review read the plan and the specification and filed four cases
+without simulating them. We ran the shortest simulation that shows each case
+where the part exists in some form, on stand-in schematics for cells that are
+not drawn yet (``python3 nipla/study/review2/run.py`` and
+``python -m nipla.study.pulse_width``). The rule that each case sets is kept
+with the part on the pending list until the part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - In ``tplatv_1`` as planned, one voter drives every copy's keeper. A
+       50 fC strike (5 ps rise, 50 ps fall) on that voter's output during a
+       hold flips all three stores and Q, and they stay flipped. The case
+       holds at the typical and slow corners for both stored values on
+       stand-in schematics.
+     - high
+     - Each copy of ``tplatv_1`` gets its own feedback voter, apart from the
+       voter that drives Q. On the stand-in the same strike on one feedback
+       voter leaves the bit in all four runs, and the struck copy is
+       rewritten. The upset and copy benches must run on ``tplatv_1`` too,
+       with a strike on every voter node.
+     - * ``python3 nipla/study/review2/run.py`` (stand-in schematics)
+       * pending: ``tplatv_1`` with per-copy feedback voters, and the upset
+         and copy benches on it (no issue yet)
+   * - C2
+     - With a voter in the keeper loop, a pulse that ends before the voter
+       has switched lets the keepers restore the old bit. On the stand-in
+       with per-copy voters the least write pulse at the slow corner grows
+       from 152 to 273 ps (writing 1) and from 130 to 204 ps (writing 0),
+       against a far-end pulse of 290 ps from ``pl_pgen_1``.
+     - high
+     - Not fixed yet, because ``tplatv_1`` is not drawn. The rule is that the
+       pulse width is set from the larger least write pulse of ``tplat_1``
+       and ``tplatv_1``, and ``pgen_margin`` and the timing rule run for a
+       ``tplatv_1`` chain before ``pl_phgen4_1`` is drawn.
+     - * ``python3 nipla/study/review2/run.py`` and
+         ``python -m nipla.study.pulse_width`` (schematic estimates)
+       * pending: ``pgen_margin`` on a ``tplatv_1`` phase net (no issue yet)
+   * - C3
+     - A CLK filter that blocks 380 ps delays CLK by about 600 ps at the slow
+       corner. With the generator's own delay, phase 4 can close after a kit
+       flip-flop has launched the next input bit, so stage 1 takes it a cycle
+       early. Without the filter our generator alone takes 312 ps from CLK to
+       the far latch at the slow corner.
+     - high
+     - Not run, because ``setf_1`` is not drawn. The rule is that the
+       signed-off chain has ``setf`` in its CLK path, captures D in an added
+       phase-1 input stage launched at the kit flip-flop's clock-to-Q, and
+       states the setup and hold of D against CLK.
+     - * pending: ``setf_1`` and ``setf_2``, and the chain's input stage
+         (no issue yet)
+   * - C4
+     - Thirty mismatch samples above zero can pass with a mean margin of two
+       sigma, when one latch in 44 fails to write. A 32-bit chain has about
+       126 latches, so about three copies would not write, and the voter
+       hides them. A least write pulse judged at Q hides a weak copy the same
+       way.
+     - medium
+     - Not run, because the mismatch bench is not written. The rule is that
+       the write is judged at each copy's storage node, and that the mean less
+       a sigma count derived from the longest supported chain stays at or
+       above zero, besides the 30 samples of the specification.
+     - * pending: ``pgen_margin_mismatch`` with the write judged per copy
+         (issue: The chain at every corner: chain_shift, the timing rule and
+         the chain faults)

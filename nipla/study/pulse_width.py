@@ -30,9 +30,18 @@ def generator(stages):
                      for line in kept) + "\n"
 
 
+def edge_measures(node, vdd):
+    """Width at 50 %, 20-80 % rise and fall, and peak of the first pulse on node."""
+    half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
+    return f"""meas tran width trig v({node}) val={half} rise=1 targ v({node}) val={half} fall=1
+meas tran rise trig v({node}) val={low} rise=1 targ v({node}) val={high} rise=1
+meas tran fall trig v({node}) val={high} fall=1 targ v({node}) val={low} fall=1
+meas tran peak max v({node})"""
+
+
 def line_deck(corner, stages=7):
     _, vdd, _ = spice.CORNERS[corner]
-    half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
+    half = vdd / 2
     loads = "\n".join(f"xload{index} data far q{index} VDD VSS pl_lat_1" for index in range(LOADS))
     return f"""* pulse width at the far end of a loaded phase line
 {spice.header(corner)}{spice.subcircuit(CELLS / 'pl_lat_1.cdl')}
@@ -49,11 +58,8 @@ cfar far 0 {LINE_FARADS / 2}
 .control
 set num_threads=1
 tran 1p 5n
-meas tran width trig v(far) val={half} rise=1 targ v(far) val={half} fall=1
+{edge_measures("far", vdd)}
 meas tran delay trig v(CLK) val={half} rise=1 targ v(far) val={half} rise=1
-meas tran rise trig v(far) val={low} rise=1 targ v(far) val={high} rise=1
-meas tran fall trig v(far) val={high} fall=1 targ v(far) val={low} fall=1
-meas tran peak max v(far)
 meas tran stage trig v(xgen.delay1) val={half} fall=1 targ v(xgen.late_b) val={half} fall=1
 meas tran second max v(far) from=3.2n to=5n
 print width delay rise fall peak stage second
