@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from nipla.template import HEIGHT, LAYERS, RAIL_WIDTH, SITE, SITE_WIDTH
+from nipla.template import HEIGHT, LAYERS, RAIL_WIDTH, SITE, SITE_WIDTH, read_cell
 
 METALS = ("Metal1", "Metal2")
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
@@ -106,18 +106,9 @@ def _rail_band(pins, width, centre):
 def read_layout(gds, cell, ports):
     """Width, pin rectangles by port and metal, and obstructions by metal of cell, all in nm."""
     path = Path(gds)
-    if not path.is_file():
-        raise LefError(f"{path}: no such GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LefError(f"{path}: unreadable GDS ({error})") from None
-    if not layout.has_cell(cell):
-        raise LefError(f"{path}: no top cell {cell}")
+    layout, top = read_cell(path, cell, LefError)
     if abs(layout.dbu - 0.001) > 1e-9:
         raise LefError(f"{path}: database unit {layout.dbu} um, not 0.001")
-    top = layout.cell(cell)
 
     def region(name):
         index = layout.find_layer(*LAYERS[name])

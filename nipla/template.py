@@ -86,19 +86,25 @@ def _one(spans, near, what, cell):
     return found[0]
 
 
-def measure(gds, cell):
-    """Template figures of one cell, read at its left and right sides."""
+def read_cell(gds, cell, error=None):
+    """The layout of a GDS file and its cell; a missing or unreadable file or cell raises error."""
+    error = TemplateError if error is None else error
     path = Path(gds)
     if not path.is_file():
-        raise TemplateError(f"{path}: no such GDS file")
+        raise error(f"{path}: no such GDS file")
     layout = db.Layout()
     try:
         layout.read(str(path))
-    except RuntimeError as error:
-        raise TemplateError(f"{path}: unreadable GDS ({error})") from None
+    except RuntimeError as problem:
+        raise error(f"{path}: unreadable GDS ({problem})") from None
     if not layout.has_cell(cell):
-        raise TemplateError(f"{path}: no cell {cell}")
-    top = layout.cell(cell)
+        raise error(f"{path}: no cell {cell}")
+    return layout, layout.cell(cell)
+
+
+def measure(gds, cell):
+    """Template figures of one cell, read at its left and right sides."""
+    layout, top = read_cell(gds, cell)
     dbu = layout.dbu
 
     def region(name):

@@ -140,7 +140,7 @@ def test_missing_inputs(tmp_path):
         lef_text(CELL, tmp_path / "broken.gds", cdl)
 
     write_cdl(tmp_path / "other.cdl", "pl_other_1", PININFO)
-    with pytest.raises(LefError, match="no top cell pl_other_1"):
+    with pytest.raises(LefError, match="no cell pl_other_1"):
         lef_text("pl_other_1", gds, tmp_path / "other.cdl")
 
     assert main(["pl_other_1", "--gds", str(tmp_path / "gds"), "--cdl", str(tmp_path / "cells"),
