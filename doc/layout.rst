@@ -138,7 +138,7 @@ Cell sizes
 ----------
 
 The areas are the figure ``CELL.area_um2`` of
-``signoff run signoff/nipla.toml --only lvs``. The kit's ``sg13g2_dlhq_1`` is
+``signoff run signoff/nipla.toml --only lvs`` on commit 061322b. The kit's ``sg13g2_dlhq_1`` is
 given for comparison.
 
 .. list-table::
@@ -176,7 +176,7 @@ The probe ``python -m nipla.layout.flexprobe`` generates five stock cells with
 PDKMaster 0.12.1, c4m-flexcell 0.4.7 and c4m-pdk-ihpsg13g2 0.1.3, flattens
 each into its own GDS, and runs ``signoff run build/flexprobe/probe.toml
 --only drc`` on them, which applies the kit's KLayout deck without the density
-and antenna rules. The figures below were produced on the commit that adds the
+and antenna rules. The figures below were produced on commit 061322b, which adds the
 probe. All five cells fail.
 
 .. list-table::

@@ -2,7 +2,7 @@
 
 We ran two cases of the second review on stand-in schematics, since `tplatv_1`
 is not built yet. All numbers below come from `python3 nipla/study/review2/run.py`
-run from the repository root. It writes one run folder per ngspice process under
+run from the repository root on commit 3e12c15. It writes one run folder per ngspice process under
 `build/study/review2` and stops with an error on a failed simulation or a missing measure.
 
 ## Stand-in cells
