@@ -70,6 +70,7 @@ it.
        ``pgen_margin_mismatch`` hold the width.
      - * ``pl_pgen_1`` has a 16-finger output stage (nMOS 9.6 um, pMOS
          15.7 um) and a seven-stage chain. ``python -m nipla.study.pulse_width``
+         on commit 061322b
          gives 290 ps at the far latch of the phase-line model at the slow
          corner, 154 ps over that latch's least write pulse (schematic
          netlists, see the pulse width note).
@@ -224,8 +225,8 @@ Second review
 A second review read the plan and the specification and filed four cases
 without simulating them. We ran the shortest simulation that shows each case
 where the part exists in some form, on stand-in schematics for cells that are
-not drawn yet (``python3 nipla/study/review2/run.py`` and
-``python -m nipla.study.pulse_width``). The rule that each case sets is kept
+not drawn yet (``python3 nipla/study/review2/run.py`` on commit 3e12c15 and
+``python -m nipla.study.pulse_width`` on commit 061322b). The rule that each case sets is kept
 with the part on the pending list until the part is built.
 
 .. list-table::

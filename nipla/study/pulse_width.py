@@ -23,8 +23,7 @@ def generator(stages):
     if stages not in (3, 5, 7):
         raise ValueError("the chain must keep an odd number of stages, 3 to 7")
     removed = {f"XM{kind}{index}" for kind in "NP" for index in range(stages, 7)}
-    lines = [line for line in text.splitlines() if line.split()[:1] and line.split()[0] in removed]
-    kept = [line for line in text.splitlines() if line not in lines]
+    kept = [line for line in text.splitlines() if line.split()[:1] and line.split()[0] not in removed]
     last = f"delay{stages - 1}"
     return "\n".join(line.replace(" delay6 ", f" {last} ") if line.startswith(("XMN7 ", "XMP7 ")) else line
                      for line in kept) + "\n"
