@@ -1,11 +1,12 @@
 PYTHON ?= python3
 CELLS := pl_lat_1 pl_pgen_1
+CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 
-.PHONY: all views layout lef signoff check test clean
+.PHONY: all views layout lef extract char liberty verilog signoff check test clean
 
 all: views signoff
 
-views: layout lef
+views: layout lef liberty verilog
 
 layout:
 	@start=$$(date +%s); \
@@ -16,6 +17,30 @@ lef: layout
 	@start=$$(date +%s); \
 	$(PYTHON) -m nipla.lef $(CELLS) && \
 	printf '== stage lef: %s s\n' $$(( $$(date +%s) - start ))
+
+extract: layout
+	@start=$$(date +%s); \
+	signoff extract signoff/nipla.toml $(CELLS) && \
+	printf '== stage extract: %s s\n' $$(( $$(date +%s) - start ))
+
+char: extract lef
+	@start=$$(date +%s); \
+	rm -rf build/char && \
+	$(PYTHON) -m nipla.char $(CELLS) && \
+	printf '== stage characterisation: %s s\n' $$(( $$(date +%s) - start ))
+
+liberty: char
+	@start=$$(date +%s); \
+	for corner in $(CORNERS); do \
+	    $(PYTHON) -m nipla.char.liberty --corner $$corner --records build/char/$$corner \
+	        --out build/lib/nipla_$$corner.lib || exit 1; \
+	done; \
+	printf '== stage liberty: %s s\n' $$(( $$(date +%s) - start ))
+
+verilog: liberty
+	@start=$$(date +%s); \
+	$(PYTHON) -m nipla.verilog --lib build/lib/nipla_typ_1p20V_25C.lib --out build/verilog $(CELLS) && \
+	printf '== stage verilog: %s s\n' $$(( $$(date +%s) - start ))
 
 signoff:
 	@start=$$(date +%s); \

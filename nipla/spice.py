@@ -36,8 +36,8 @@ def header(corner):
             ".options num_threads=1\n")
 
 
-def run(deck, folder, names, minutes=10):
-    """Run one ngspice deck in its own folder and return the figures it printed."""
+def simulate(deck, folder, minutes=10):
+    """Run one ngspice deck in its own folder and return what it printed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
@@ -52,7 +52,17 @@ def run(deck, folder, names, minutes=10):
         raise SpiceError(f"{folder}: ngspice ran past {minutes} minutes") from None
     output = done.stdout + done.stderr
     (folder / "ngspice.out").write_text(output)
-    return figures(output, names, folder)
+    for line in output.splitlines():
+        if re.search(r"\berror\b|\bfailed\b|interrupted", line, re.IGNORECASE):
+            raise SpiceError(f"{folder}: {line.strip()}")
+    if done.returncode != 0:
+        raise SpiceError(f"{folder}: ngspice exited with {done.returncode}")
+    return output
+
+
+def run(deck, folder, names, minutes=10):
+    """Run one ngspice deck in its own folder and return the figures it printed."""
+    return figures(simulate(deck, folder, minutes), names, folder)
 
 
 def figures(output, names, where="ngspice"):

@@ -1,0 +1,260 @@
+from pathlib import Path
+
+import pytest
+
+from nipla import spice
+from nipla.char import latch, measure, pgen
+from nipla.char.bench import RAMP, Deck, Ramp, netlist
+from nipla.char.search import STOP_NS, SearchError, grid_search
+
+CASES = Path(__file__).parent / "cases" / "char"
+IDEAL = CASES / "ideal_cells.spice"
+TYPICAL = "typ_1p20V_25C"
+
+# A 1 V ramp from 1 ns to 2 ns and its mirror from 3 ns to 4 ns.
+TIME = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+UP_DOWN = [0.0, 0.0, 1.0, 1.0, 0.0, 0.0]
+DOWN_UP = [1.0, 1.0, 0.0, 0.0, 1.0, 1.0]
+
+
+# CROSSINGS, DELAYS AND SLEWS
+
+@pytest.mark.parametrize("values, edge, expected", [
+    (UP_DOWN, "rise", 1.5), (UP_DOWN, "fall", 3.5), (DOWN_UP, "fall", 1.5), (DOWN_UP, "rise", 3.5),
+])
+def test_crossing_of_both_edges(values, edge, expected):
+    assert measure.crossing(TIME, values, 0.5, edge) == pytest.approx(expected)
+
+
+def test_crossing_starts_where_told():
+    assert measure.crossing(TIME, UP_DOWN, 0.2, "rise", start=1.1) == pytest.approx(1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing(TIME, UP_DOWN, 0.2, "rise", start=1.3)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing(TIME, UP_DOWN, 0.2, "rise", start=2.5)
+
+
+def test_waveform_that_never_crosses_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.crossing(TIME, [0.0, 0.1, 0.4, 0.45, 0.2, 0.0], 0.5, "rise")
+    with pytest.raises(measure.MeasureError):
+        measure.slew(TIME, [0.0, 0.1, 0.7, 0.75, 0.2, 0.0], 1.0, "rise", 0.0)
+
+
+@pytest.mark.parametrize("source, target, source_edge, target_edge, expected", [
+    (UP_DOWN, [0.0, 0.0, 0.0, 1.0, 1.0, 1.0], "rise", "rise", 1.0),     # buffer, rising
+    (UP_DOWN, [1.0, 1.0, 1.0, 0.0, 0.0, 0.0], "rise", "fall", 1.0),     # inverter, falling output
+    (DOWN_UP, [1.0, 1.0, 1.0, 0.0, 0.0, 0.0], "fall", "fall", 1.0),     # buffer, falling
+    (DOWN_UP, [0.0, 0.0, 0.0, 1.0, 1.0, 1.0], "fall", "rise", 1.0),     # inverter, rising output
+])
+def test_delay_of_both_edges_and_senses(source, target, source_edge, target_edge, expected):
+    assert measure.delay(TIME, source, target, 1.0, source_edge, target_edge, 0.0) == pytest.approx(expected)
+
+
+def test_slew_of_both_edges():
+    assert measure.slew(TIME, UP_DOWN, 1.0, "rise", 0.0) == pytest.approx(0.6)
+    assert measure.slew(TIME, UP_DOWN, 1.0, "fall", 0.0) == pytest.approx(0.6)
+
+
+def test_integral_of_a_pulse():
+    assert measure.integral(TIME, UP_DOWN, 0.0, 5.0) == pytest.approx(2.0)
+    assert measure.integral(TIME, UP_DOWN, 1.5, 2.0) == pytest.approx(0.375)
+    with pytest.raises(measure.MeasureError):
+        measure.integral(TIME, UP_DOWN, 4.0, 6.0)
+
+
+# NGSPICE OUTPUT
+
+def write(tmp_path, text):
+    path = tmp_path / "waves.txt"
+    path.write_text(text)
+    return path
+
+
+def test_waves_are_read(tmp_path):
+    waves = measure.Waves.read(write(tmp_path, " time v(a) i(vdd0)\n 0 0 1e-6\n 1e-9 1.2 -2e-6\n"))
+    assert waves["v(a)"] == [0.0, 1.2]
+    assert waves["I(VDD0)"] == [1e-6, -2e-6]
+
+
+@pytest.mark.parametrize("text", [
+    "",                                                # empty
+    " v(a) time\n 0 0\n 1 1\n",                        # no time column first
+    " time v(a)\n 0 0\n 1e-9\n",                       # truncated row
+    " time v(a)\n 0 0\n 1e-9 1.2x\n",                  # garbled number
+    " time v(a)\n 0 0\n 1e-9 nan\n",                   # not finite
+    " time v(a)\n 0 0\n",                              # one point
+    " time v(a)\n 0 0\n 0 1\n",                        # time does not increase
+])
+def test_garbled_waves_fail(tmp_path, text):
+    with pytest.raises(measure.MeasureError):
+        measure.Waves.read(write(tmp_path, text))
+
+
+def test_missing_waves_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.Waves.read(tmp_path / "none.txt")
+
+
+def test_missing_vector_fails(tmp_path):
+    waves = measure.Waves.read(write(tmp_path, " time v(a)\n 0 0\n 1e-9 1.2\n"))
+    with pytest.raises(measure.MeasureError):
+        waves["v(b)"]
+
+
+def test_ngspice_error_fails(tmp_path):
+    deck = "* broken deck\nv1 a 0 1\nr1 a 0 nonsense\n.control\ntran 1p 1n\n.endc\n.end\n"
+    with pytest.raises(spice.SpiceError):
+        spice.simulate(deck, tmp_path)
+
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        netlist("pl_lat_1", tmp_path)
+    (tmp_path / "pl_lat_1.spice").write_text(".subckt other A Y\n.ends\n")
+    with pytest.raises(spice.SpiceError):
+        netlist("pl_lat_1", tmp_path)
+
+
+# SEARCH
+
+def threshold_evaluator(thresholds, log=None):
+    def evaluate(trials):
+        if log is not None:
+            log.append(list(trials))
+        return [value >= thresholds[key] for key, value in trials]
+    return evaluate
+
+
+def test_search_finds_each_threshold_from_its_passing_side():
+    thresholds = {("setup", i, j): 0.05 + 0.1 * i - 0.03 * j for i in range(3) for j in range(3)}
+    found = grid_search(list(thresholds), threshold_evaluator(thresholds), (-1.0, 2.0), 0.05)
+    for key, value in found.items():
+        assert thresholds[key] <= value <= thresholds[key] + STOP_NS
+
+
+def test_search_stops_at_the_bound():
+    keys = [("mpw", 0, 0)]
+    log = []
+    found = grid_search(keys, threshold_evaluator({keys[0]: 0.001}, log), (0.0, STOP_NS), 0.05)
+    assert len(log) == 1 and found[keys[0]] == STOP_NS
+    log = []
+    grid_search(keys, threshold_evaluator({keys[0]: 0.001}, log), (0.0, STOP_NS * 1.01), 0.05)
+    assert len(log) == 2
+
+
+def test_search_widens_a_warm_start_that_misses():
+    thresholds = {("hold", 0, 0): 0.0, ("hold", 1, 0): 0.4}
+    log = []
+    found = grid_search(list(thresholds), threshold_evaluator(thresholds, log), (-1.0, 1.0), 0.05)
+    assert 0.4 <= found["hold", 1, 0] <= 0.4 + STOP_NS
+    second_wave = [trial for trials in log for trial in trials if trial[0] == ("hold", 1, 0)]
+    assert second_wave[0][1] == pytest.approx(-0.05) or second_wave[1][1] == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("threshold", [-1.5, 2.5])
+def test_search_outside_its_bracket_fails(threshold):
+    key = ("setup", 0, 0)
+    with pytest.raises(SearchError):
+        grid_search([key], threshold_evaluator({key: threshold}), (-1.0, 2.0), 0.05)
+
+
+def test_search_that_is_not_monotonic_fails():
+    key = ("setup", 0, 0)
+    with pytest.raises(SearchError):
+        grid_search([key], lambda trials: [value < 0 for _, value in trials], (-1.0, 2.0), 0.05)
+
+
+def test_search_with_a_lost_result_fails():
+    key = ("setup", 0, 0)
+    with pytest.raises(SearchError):
+        grid_search([key], lambda trials: [True], (-1.0, 2.0), 0.05)
+
+
+# PICKS
+
+@pytest.mark.parametrize("widths", [[0.05, 0.08], [0.08, 0.05]])
+def test_pulse_width_takes_the_wider_write(widths):
+    assert latch.widest(widths) == 0.08
+
+
+@pytest.mark.parametrize("kept", [[-0.2, 0.099], [0.099, -0.2]])
+def test_hold_takes_the_latest_kept_lead(kept):
+    assert latch.hold_from(kept, 0.1) == pytest.approx(-0.099)
+
+
+def test_hold_far_from_setup_needs_its_own_search():
+    assert latch.hold_from([0.09], 0.1) is None
+    assert latch.hold_from([], 0.1) is None
+    with pytest.raises(latch.LatchError):
+        latch.hold_from([0.2], 0.1)
+
+
+@pytest.mark.parametrize("edge, target", [("rise", 1), ("fall", 0)])
+def test_window_trial_puts_d_ahead_of_the_closing_edge(edge, target):
+    sources, read_at, level = latch.constraint_sources(1.2, f"window_{edge}", 0.15, 0.01, 0.1)
+    data_half = measure.crossing(*zip(*sources["D"].points), 0.6, edge)
+    pulse_half = measure.crossing(*zip(*sources["P"].points), 0.6, "fall")
+    assert pulse_half - data_half == pytest.approx(0.1)
+    assert level == target and read_at > max(data_half, pulse_half)
+
+
+def test_pulse_trial_has_the_asked_width():
+    sources, _, level = latch.constraint_sources(1.2, "mpw_1", 0.01, 0.15, 0.3)
+    time, values = zip(*sources["P"].points)
+    rise = measure.crossing(time, values, 0.6, "rise")
+    assert measure.crossing(time, values, 0.6, "fall", rise) - rise == pytest.approx(0.3)
+    assert level == 1
+
+
+def test_narrow_pulse_peaks_below_the_rail():
+    ramp = Ramp(1.0).peak(1.0, 0.1, 0.4)
+    time, values = zip(*ramp.points)
+    assert max(values) == pytest.approx(0.5 + 0.1 / 0.8)
+    rise = measure.crossing(time, values, 0.5, "rise")
+    assert measure.crossing(time, values, 0.5, "fall", rise) - rise == pytest.approx(0.1)
+
+
+# HAND CHECKS ON IDEAL CELLS
+
+def ideal_run(tmp_path, cell, sources, loads=None, stop=4.0):
+    deck = Deck(cell, TYPICAL, ["A", "Y", "VDD", "VSS"], f"{cell} hand check")
+    index = deck.instance(sources, loads)
+    return deck.run(stop, tmp_path, IDEAL), index
+
+
+def test_rc_delay_matches_hand_value(tmp_path):
+    # A 1 ps ramp into 10 kohm and 10 fF: the 50 % delay is ln 2 RC.
+    vdd = spice.CORNERS[TYPICAL][1]
+    probe, index = ideal_run(tmp_path, "ideal_rc", {"A": Ramp(vdd).to(1, 1.0, 0.001)})
+    found = measure.delay(probe.time, probe.voltage("A", index), probe.voltage("Y", index), vdd, "rise", "rise", 0.5)
+    assert found == pytest.approx(0.6931 * 0.1, rel=0.02)
+
+
+def test_switching_energy_matches_cv2(tmp_path):
+    # The supply gives C V^2 while the output of an ideal inverter rises, and nothing while it falls.
+    vdd = spice.CORNERS[TYPICAL][1]
+    source = Ramp(vdd, 1).to(0, 1.0).to(1, 2.5)
+    probe, index = ideal_run(tmp_path, "ideal_inv", {"A": source})
+    rise = latch.supply_energy(probe, index, vdd, 0.9, 2.4)
+    fall = latch.supply_energy(probe, index, vdd, 2.4, 3.9)
+    load = 0.010 * vdd * vdd
+    assert rise == pytest.approx(load, rel=0.02)
+    assert abs(fall) < 0.02 * load
+
+
+def test_pin_capacitance_matches_the_capacitor(tmp_path):
+    vdd = spice.CORNERS[TYPICAL][1]
+    probe, index = ideal_run(tmp_path, "ideal_pin", {"A": Ramp(vdd).to(1, 1.0, 0.1).to(0, 2.5, 0.1)})
+    assert latch.pin_charge(probe, "A", index, 0.9, 2.4) / vdd == pytest.approx(0.005, rel=0.01)
+    assert -latch.pin_charge(probe, "A", index, 2.4, 3.9) / vdd == pytest.approx(0.005, rel=0.01)
+
+
+def test_ramp_has_the_slew_it_is_given(tmp_path):
+    vdd = spice.CORNERS[TYPICAL][1]
+    probe, index = ideal_run(tmp_path, "ideal_pin", {"A": Ramp(vdd).to(1, 1.0, 0.15 * RAMP)})
+    assert measure.slew(probe.time, probe.voltage("A", index), vdd, "rise", 0.5) == pytest.approx(0.15, abs=1e-3)
+
+
+def test_pulse_limits_are_enforced():
+    assert pgen.RUNT > 0.5 > pgen.SECOND
