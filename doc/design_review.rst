@@ -74,9 +74,13 @@ it.
          gives 290 ps at the far latch of the phase-line model at the slow
          corner, 154 ps over that latch's least write pulse (schematic
          netlists, see the pulse width note).
-       * pending: stand-in bench printing ``pgen.margin_ps`` into 33 P inputs,
-         and characterisation to 200 fF (issue: Liberty for pl_lat_1 and
-         pl_pgen_1: own ngspice characterisation at three corners)
+       * The ``pulse`` bench (stand-in for the logic and arcs of
+         ``pl_pgen_1``) drives 33 ``pl_lat_1`` P inputs behind the same
+         line model on extracted netlists. ``signoff run
+         signoff/nipla.toml`` on commit 65daa7d gives a margin of 124 / 218 /
+         70 ps (typ / slow / fast) in its row ``pulse_margin``. The Liberty of
+         ``pl_pgen_1`` is characterised to 200 fF with ``max_capacitance``
+         (see the characterisation note).
        * pending: phase nets kept out of clock tree synthesis (issue: First
          routed block: chain compiler, 32-bit TMR chain and kit reference
          through OpenROAD)
@@ -168,9 +172,13 @@ it.
        from the neighbouring result and stopped at 2 ps, and one ngspice
        process for each cell and corner. CI prints the time of each stage, and
        each issue reports the total on 2 cores.
-     - * pending: characterisation of ``pl_lat_1`` and ``pl_pgen_1`` at three
-         corners, with its stage time on 2 cores (issue: Liberty for pl_lat_1
-         and pl_pgen_1: own ngspice characterisation at three corners)
+     - * ``python -m nipla.char`` on commit 65daa7d: 5x5 tables, both edges
+         in each run, 3x3 constraints from warm-started searches that stop
+         at 2 ps, one process for each cell and corner. Both cells at three
+         corners took 187 s on two cores (``taskset -c 0,1``).
+       * Projected to the eleven cells, about 27 minutes on two cores, so the
+         15-minute budget is not met yet (see the characterisation note,
+         section Run time).
    * - R8
      - ``chain_shift`` over 200 cycles costs about 26 CPU-minutes at three
        corners, and each chain-generator fault needs ORFS, extraction and a
@@ -200,9 +208,12 @@ it.
        plus its internal energy over V squared, and the generator's own
        energy. The model is compared at one point with supply-current
        integration.
-     - * pending: P-pin capacitance and internal energy in the Liberty of
-         ``pl_lat_1`` and ``pl_pgen_1`` (issue: Liberty for pl_lat_1 and
-         pl_pgen_1: own ngspice characterisation at three corners)
+     - * The Liberty of ``pl_lat_1`` carries the P-pin capacitance (3.3 fF
+         at typ) and the internal energy of P with and without a change of Q,
+         and that of ``pl_pgen_1`` the energy of one pulse (159 fJ at typ into
+         120 fF), from ``python -m nipla.char`` on commit 65daa7d. signoff's
+         arcs check compares the capacitance and energy of ``pl_lat_1`` with
+         ngspice within a factor of 1.35.
        * pending: comparison with supply-current integration in the study,
          outside CI (no issue yet)
 

@@ -1,0 +1,228 @@
+Characterisation
+================
+
+The Liberty files in ``lib/`` come from our own ngspice runs on the netlists
+that ``signoff extract`` writes, with the kit's ``.spiceinit`` and
+``cornerMOSlv``. ``make views`` extracts the cells, runs ``python -m
+nipla.char``, which writes one JSON record per cell and corner under
+``build/char/``, and then writes ``build/lib/nipla_CORNER.lib`` with
+``nipla.char.liberty`` and the Verilog views with ``nipla.verilog``. Both
+generated files say so in their first lines, and ``[[rebuilt]]`` holds the
+committed copies to the rebuilt ones.
+
+Method
+------
+
+Every input is a straight ramp whose full swing takes the 20-80 % slew divided
+by 0.6. Delays are taken at 50 % and slews between 20 and 80 %, as in the
+kit's Liberty. Each run puts many instances of one cell into one transient,
+each with its own supply source, input sources and load, so that one ngspice
+process holds many measurements. Each cell and corner is one job, and the jobs
+run in a pool of ``nproc`` processes with one ngspice thread each.
+
+The internal step is capped at 10 ps in the delay runs. A 20 ps cap moved the
+20-80 % slew of ``pl_lat_1`` into 1 fF by 4 ps (10 %) against a 2 ps cap,
+while 10 ps stayed within 1 ps. The constraint trials use a 20 ps cap, which
+kept every setup and hold of the typical corner within 3.2 ps of a run with a
+10 ps cap.
+
+.. list-table:: Table indices
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Index
+     - Values
+   * - Input slew, delay and power tables
+     - 0.01, 0.05, 0.15, 0.4, 1.0 ns
+   * - Load, ``pl_lat_1``
+     - 1, 4, 12, 30, 60 fF (``max_capacitance`` 60 fF)
+   * - CLK slew, ``pl_pgen_1``
+     - 0.01, 0.05, 0.1, 0.2, 0.4 ns (``max_transition`` 0.4 ns)
+   * - Load, ``pl_pgen_1``
+     - 5, 20, 60, 120, 200 fF (``max_capacitance`` 200 fF)
+   * - Slews of D and P, constraints
+     - 0.01, 0.15, 1.0 ns (3x3)
+
+pl_lat_1
+--------
+
+A write run at each input slew drives the five loads. P opens the latch with
+D at the opposite level (P to Q, both edges), and then P stays high while D
+rises and falls (D to Q). Each event has a window of the ramp plus 1.5 ns, in
+which the supply energy is integrated. The internal energy of an event is that
+energy less the leakage over the window and, where Q rises, less C V squared of
+the load. An idle run gives the energy of P pulses that leave Q where it is,
+and of D moving while P is low, and the pin capacitance as the charge into the
+pin over the swing.
+
+Setup and hold are taken against the falling edge of P, which closes the
+latch. A trial holds P high from the start, moves D a given lead ahead of the
+50 % point of P's fall, and reads Q 1 ns after the last ramp. Q has taken D
+when it lies within 10 % of the new rail. Q has kept its level when it lies
+within 10 % of the old rail and never moved by more than 40 % of the swing in
+between. The same trial serves both constraints. Setup is the least lead at
+which Q takes D, and hold is the negated largest lead at which Q keeps its
+level. Where the two leads lie more than 4 ps apart, a second search finds the
+hold. The least pulse width is the narrowest high pulse on P that writes both
+levels over the opposite one, and a pulse narrower than its ramp keeps the
+slope and peaks below the rail.
+
+Every search is a bisection that stops when its bracket is 2 ps wide and
+returns the passing end. The grid is solved in waves of rising index sum. A
+point starts 50 ps either side of its solved neighbour, and the bracket is
+widened until it holds. All open points of a wave run in one ngspice process
+per round.
+
+Leakage is the supply current at the operating point of six states (D, P and
+Q), where a ``.nodeset`` on Q and on the storage node selects the state.
+
+pl_pgen_1
+---------
+
+One rising edge of CLK gives both edges of the pulse, so the Liberty arc from
+CLK to P is ``rising_edge`` and ``non_unate``. Its ``cell_rise`` is CLK rising
+to P rising, and its ``cell_fall`` is CLK rising to P falling. The energy of
+one pulse is split evenly between the two edges, because STA counts each edge
+once, and CLK's own falling edge carries the energy of the chain that it
+resets.
+
+The CLK slew stops at 0.4 ns. With a 1 ns CLK ramp at the fast corner, CLK and
+its delayed copy overlap for too short a time, and the pulse into 200 fF peaks
+at 0.71 of VDD. At 0.4 ns it still reaches 0.98. The characteriser fails on any
+pulse that peaks below 0.9 of VDD or that is followed by more than 0.1 of VDD
+after CLK falls.
+
+The cell has no static logic, so signoff's logic and arcs checks are replaced
+by the ``pulse`` bench. It drives 250 um of Metal2 (129 ohm, 21 fF at each end)
+with 33 ``pl_lat_1`` P inputs at the far end, and bisects the least write
+pulse of one ``pl_lat_1`` with the far end's slower edge. The ``pulse_margin``
+and ``pulse_single`` rows of ``signoff/nipla.toml`` bind its figures. The
+specification's ``pgen_margin`` rows are defined on the phase net of
+``tmr_chain32``, so they stay pending until that block exists.
+
+Results
+-------
+
+``make views`` on commit 65daa7d. Delays at an input slew of 0.05 ns into
+4 fF (``pl_pgen_1``: into 120 fF). Setup and hold at the fastest slews of D
+and P, rise / fall.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - fast_1p32V_m40C
+   * - ``pl_lat_1`` P to Q, rise / fall (ps)
+     - 94 / 124
+     - 141 / 189
+     - 69 / 86
+   * - ``pl_lat_1`` D to Q, rise / fall (ps)
+     - 115 / 119
+     - 176 / 181
+     - 82 / 81
+   * - ``pl_lat_1`` setup (ps)
+     - 74 / 58
+     - 116 / 94
+     - 52 / 37
+   * - ``pl_lat_1`` hold (ps)
+     - -63 / -48
+     - -101 / -77
+     - -42 / -31
+   * - ``pl_lat_1`` least P pulse at 0.01 ns slew (ps)
+     - 61
+     - 100
+     - 39
+   * - ``pl_lat_1`` D and P capacitance (fF)
+     - 2.9 and 3.3
+     - 2.8 and 3.3
+     - 3.0 and 3.4
+   * - ``pl_lat_1`` mean leakage (pW)
+     - 166
+     - 1012
+     - 240
+   * - ``pl_lat_1`` internal energy, P to Q rise (fJ)
+     - 8.9
+     - 7.2
+     - 11.1
+   * - ``pl_pgen_1`` CLK to P rise / fall (ps)
+     - 203 / 429
+     - 315 / 685
+     - 140 / 283
+   * - ``pl_pgen_1`` CLK capacitance (fF)
+     - 6.8
+     - 6.7
+     - 6.9
+   * - ``pl_pgen_1`` internal energy of one pulse (fJ)
+     - 159
+     - 127
+     - 197
+
+The ``pulse`` bench in ``signoff run signoff/nipla.toml`` on the same commit
+gave a margin of 124, 218 and 70 ps over the least write pulse at typ, slow
+and fast. The far-end width (226, 370 and 142 ps) is 23 to 28 % wider than the
+schematic figures in the pulse width note, because the extracted wiring on the
+delay chain (about 1.1 fF a node, 0.4 fF of it to CLK) slows the chain.
+
+Against the kit latch
+---------------------
+
+``python -m nipla.study.latch_compare`` on commit ff94229 runs ``pl_lat_1``
+and ``sg13g2_dlhq_1`` through the same bench, both from ``signoff extract``,
+at 0.05 ns into 4 fF. The kit's own Liberty is given as a second reference.
+It lies 6 to 9 % below the extracted ``sg13g2_dlhq_1``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 12 14
+
+   * - Corner
+     - ``pl_lat_1`` P to Q, rise / fall (ps)
+     - ``sg13g2_dlhq_1`` GATE to Q, rise / fall (ps)
+     - Ratio
+     - Kit Liberty (ps)
+   * - typ_1p20V_25C
+     - 94.2 / 123.9
+     - 184.0 / 195.6
+     - 0.63
+     - 173.0 / 182.0
+   * - slow_1p08V_125C
+     - 141.3 / 189.2
+     - 284.4 / 304.9
+     - 0.62
+     - 263.0 / 279.6
+   * - fast_1p32V_m40C
+     - 68.8 / 85.9
+     - 124.6 / 134.7
+     - 0.64
+     - 117.8 / 125.8
+
+The ratio is that of the slower edges. ``pl_lat_1`` takes 19.96 um2 against
+30.84 um2.
+
+Checks of our own
+-----------------
+
+``tests/test_char.py`` compares the measures with hand values on ideal cells
+in ngspice: the 50 % delay of 10 kohm into 10 fF against ln 2 RC (within 2 %),
+the supply energy of an ideal inverter into 10 fF against C V squared while
+its output rises and against zero while it falls (within 2 %), and the charge
+into a 5 fF input against C V (within 1 %).
+
+Run time
+--------
+
+``taskset -c 0,1 python -m nipla.char --jobs 2`` on commit 65daa7d took 187 s
+for both cells at the three corners. A ``pl_lat_1`` job took 83 to 94 s, of
+which the constraint searches take about two thirds, and a ``pl_pgen_1`` job
+27 to 33 s. The records came out byte for byte the same as those of an 8-core
+run.
+
+Projected to the eleven cells of the plan, with ``pl_lat_2`` and ``pl_tmp_1``
+costing as much as ``pl_lat_1``, ``tplat_1`` and ``tplatv_1`` about three and
+a half times as much, and the combinational and phase cells about as much as
+``pl_pgen_1``, the three corners need about 3,300 CPU-seconds, or 27 minutes on
+two cores. That is over the 15 minutes of the CI budget, mainly through the
+setup and hold searches of the two redundant latches.

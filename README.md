@@ -6,8 +6,8 @@ NIPLA (Non-overlapping Interleaved Pulsed-Latch Array) is a library of triple-re
 
 | cell | function | state |
 |---|---|---|
-| `pl_lat_1` | pulsed latch, transparent while P is high | drawn, LVS and DRC clean |
-| `pl_pgen_1` | one pulse on P for each rising edge of CLK, drives a 150 fF phase line | drawn, LVS and DRC clean |
+| `pl_lat_1` | pulsed latch, transparent while P is high | drawn, LVS and DRC clean, Liberty at three corners |
+| `pl_pgen_1` | one pulse on P for each rising edge of CLK, drives a 150 fF phase line | drawn, LVS and DRC clean, Liberty at three corners, pulse bench |
 
 The other cells of the library are listed in `signoff/pending` until they are drawn.
 
@@ -16,7 +16,7 @@ The other cells of the library are listed in `signoff/pending` until they are dr
     make            # build every view, then run signoff on what was built
     make check      # pytest, then make
 
-`make check` is the test command. CI runs it through `.ci/run`, which installs the Python environment first and prints `signoff/pending` and the time of each stage.
+`make` draws the layouts, writes the LEF, extracts the cells with `signoff extract`, characterises them in ngspice at the three corners, and writes the Liberty and Verilog views before it runs `signoff`. The characterisation note gives the method and its run time. `make check` is the test command. CI runs it through `.ci/run`, which installs the Python environment first and prints `signoff/pending` and the time of each stage.
 
 ## Sign-off
 
@@ -27,7 +27,8 @@ Sign-off is the command `signoff`, which is installed on the machine and is a re
 The project needs these on the machine:
 
 - `signoff`, the sign-off command
-- KLayout, Magic, Netgen and ngspice (used by `signoff`, and ngspice by our own benches)
+- KLayout, Magic, Netgen and ngspice (used by `signoff`, and ngspice by our own benches and characterisation)
+- OpenSTA (`sta`), Yosys and Icarus Verilog, which the tests use to read the Liberty and compile the Verilog views
 - the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`
 - Python 3.11, GNU make and patch
 
@@ -37,9 +38,10 @@ Python packages are pinned in `pyproject.toml` and installed by `.ci/run` into `
 
 | folder | contents |
 |---|---|
-| `nipla/` | Python package: template, layout generators, LEF writer, studies |
+| `nipla/` | Python package: template, layout generators, LEF writer, characterisation, Liberty and Verilog writers, studies |
 | `cells/` | hand-written CDL schematics |
-| `lef/`, `verilog/` | committed views |
+| `lef/`, `lib/`, `verilog/` | committed views, rebuilt by `make` and compared by `signoff` |
+| `benches/` | SPICE decks of the project's own benches |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `doc/` | design review, layout notes, pulse width note |
+| `doc/` | design review, layout notes, pulse width note, characterisation note |
 | `tests/` | pytest, `cases/` for own inputs, `faults/` for planted test bugs |
