@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -246,6 +247,17 @@ def lef_text(cell, gds, cdl):
 
     lines += [f"END {cell}", "", "END LIBRARY"]
     return "\n".join(lines) + "\n"
+
+
+def area(path):
+    """Cell area in um2 from the SIZE line of a LEF file."""
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"{path}: no LEF")
+    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.MULTILINE)
+    if not match:
+        raise LefError(f"{path}: no SIZE line")
+    return round(float(match.group(1)) * float(match.group(2)), 4)
 
 
 def write_lef(cell, gds_dir="build/gds", cdl_dir="cells", out_dir="build/lef"):

@@ -1,6 +1,7 @@
 import klayout.db as db
 import pytest
 
+from nipla import lef
 from nipla.lef import LefError, lef_text, main, read_layout, read_pininfo, write_lef
 from nipla.template import LAYERS
 
@@ -145,3 +146,18 @@ def test_missing_inputs(tmp_path):
 
     assert main(["pl_other_1", "--gds", str(tmp_path / "gds"), "--cdl", str(tmp_path / "cells"),
                  "--out", str(tmp_path / "lef")]) == 1
+
+
+def test_area_from_size(tmp_path):
+    path = tmp_path / "cell.lef"
+    path.write_text("MACRO cell\n  SIZE 5.28 BY 3.78 ;\nEND cell\n")
+    assert lef.area(path) == pytest.approx(19.9584)
+
+
+@pytest.mark.parametrize("text", [None, "MACRO cell\nEND cell\n", "MACRO cell\n  SIZE 5.28 BY ;\nEND cell\n"])
+def test_area_without_size_fails(tmp_path, text):
+    path = tmp_path / "cell.lef"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(lef.LefError):
+        lef.area(path)

@@ -2,33 +2,19 @@ import argparse
 import concurrent.futures
 import json
 import os
-import re
 import time
 from pathlib import Path
 
-from nipla import spice
+from nipla import lef, spice
 from nipla.char import latch, pgen
 
 KINDS = {"pl_lat_1": latch, "pl_pgen_1": pgen}
 
 
-class CharError(Exception):
-    pass
-
-
-def area(cell, lef_folder):
-    path = Path(lef_folder) / f"{cell}.lef"
-    if not path.is_file():
-        raise CharError(f"{path}: no LEF to read the cell size from")
-    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.MULTILINE)
-    if not match:
-        raise CharError(f"{path}: no SIZE line")
-    return round(float(match.group(1)) * float(match.group(2)), 4)
-
-
 def job(cell, corner, out, work, lef_folder, extracted):
     begin = time.time()
-    record = KINDS[cell].characterise(cell, corner, Path(work) / corner / cell, area(cell, lef_folder), extracted)
+    size = lef.area(Path(lef_folder) / f"{cell}.lef")
+    record = KINDS[cell].characterise(cell, corner, Path(work) / corner / cell, size, extracted)
     target = Path(out) / corner / f"{cell}.json"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(json.dumps(record, indent=1) + "\n")

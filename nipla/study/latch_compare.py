@@ -1,14 +1,13 @@
 import argparse
 import concurrent.futures
 import os
-import re
 import subprocess
 from bisect import bisect_right
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from nipla import spice
+from nipla import lef, spice
 from nipla.char import measure
 from nipla.char.bench import EXTRACTED, RAMP, Deck, Ramp, netlist
 from nipla.char.latch import SETTLE, ports
@@ -110,16 +109,6 @@ def extracted(cell, folder=ROOT / EXTRACTED):
     return netlist(cell, folder)
 
 
-def lef_area(path):
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"{path}: no LEF")
-    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.MULTILINE)
-    if not match:
-        raise StudyError(f"{path}: no SIZE line")
-    return float(match.group(1)) * float(match.group(2))
-
-
 # KIT LIBERTY
 
 def bracket(index, value):
@@ -212,7 +201,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     root = Path(arguments.out).resolve()
     paths = {cell: extracted(cell) for cell in ENABLES}
-    own_area = lef_area(LEF / f"{OWN_CELL}.lef")
+    own_area = lef.area(LEF / f"{OWN_CELL}.lef")
 
     with concurrent.futures.ProcessPoolExecutor(max(1, arguments.jobs)) as pool:
         futures = {(cell, corner): pool.submit(simulate, cell, corner, root, paths[cell])
