@@ -211,7 +211,7 @@ def leakage_run(cell, corner, folder, path):
 # SETUP, HOLD AND PULSE WIDTH
 
 def constraint_sources(vdd, name, data_slew, pulse_slew, value):
-    """Sources of one trial, the time at which Q is read, and the levels of Q before and after.
+    """Sources of one trial, the time at which Q is read, and the level of D that Q may take.
 
     window_rise: with P high from the start, D rises value ns before the 50 % point of P's
     fall. The latch takes the rise at a large value (setup met) and keeps its 0 at a
@@ -338,9 +338,9 @@ def constraints(cell, corner, root, path):
             result[f"hold_{edge}", i, j] = hold
     if unresolved:
         def kept_at(trials):
-            taken = evaluate([(key, -lag) for key, lag in trials])
+            evaluate([(key, -lag) for key, lag in trials])
             return [outcomes[key, -lag] == 0 for key, lag in trials]
-        lags = grid_search(unresolved, kept_at, (-BRACKETS["setup"][1], -BRACKETS["setup"][0]), SPAN,
+        lags = grid_search(unresolved, kept_at, BRACKETS["hold"], SPAN,
                            centres={key: -found[key] + SPAN for key in unresolved})
         for (name, i, j), lag in lags.items():
             result[f"hold_{name.split('_')[1]}", i, j] = lag
