@@ -14,13 +14,19 @@ CLK_SLEWS = (0.2, 0.4, 0.6, 1.0)         # ns, for the pulse into the largest lo
 def slew_against_step(root):
     """Q rise slew of pl_lat_1 into 1 fF at the fastest P slew, under each step cap."""
     path = bench.netlist("pl_lat_1")
+    vdd = spice.CORNERS[TYPICAL][1]
     rows = []
-    for cap in STEP_CAPS:
-        bench.MAX_STEP_NS = cap
-        probe, indices, at, window = latch.write_run("pl_lat_1", TYPICAL, root / f"step{cap}", path, latch.SLEWS[0])
-        start = at["p_rise_write1"]
-        vdd = spice.CORNERS[TYPICAL][1]
-        rows.append((cap, measure.slew(probe.time, probe.voltage("Q", indices[0]), vdd, "rise", start, start + window)))
+    kept = bench.MAX_STEP_NS
+    try:
+        for cap in STEP_CAPS:
+            bench.MAX_STEP_NS = cap
+            probe, indices, at, window = latch.write_run("pl_lat_1", TYPICAL, root / f"step{cap}", path,
+                                                         latch.SLEWS[0])
+            start = at["p_rise_write1"]
+            output = probe.voltage("Q", indices[0])
+            rows.append((cap, measure.slew(probe.time, output, vdd, "rise", start, start + window)))
+    finally:
+        bench.MAX_STEP_NS = kept
     return rows
 
 
@@ -28,9 +34,13 @@ def constraints_against_step(root):
     """Largest setup or hold difference between the two constraint step caps."""
     path = bench.netlist("pl_lat_1")
     found = {}
-    for cap in CONSTRAINT_CAPS:
-        latch.CONSTRAINT_STEP = cap
-        found[cap] = latch.constraints("pl_lat_1", TYPICAL, root / f"constraints{cap}", path)[0]
+    kept = latch.CONSTRAINT_STEP
+    try:
+        for cap in CONSTRAINT_CAPS:
+            latch.CONSTRAINT_STEP = cap
+            found[cap] = latch.constraints("pl_lat_1", TYPICAL, root / f"constraints{cap}", path)[0]
+    finally:
+        latch.CONSTRAINT_STEP = kept
     first, second = (found[cap] for cap in CONSTRAINT_CAPS)
     if set(first) != set(second):
         raise measure.MeasureError("the two constraint runs hold different points")
@@ -38,7 +48,8 @@ def constraints_against_step(root):
 
 
 def peak_against_clock_slew(root):
-    """Peak of the pl_pgen_1 pulse into its largest load at the fast corner, as a share of vdd."""
+    """Peak of the pl_pgen_1 pulse into its largest load at the fast corner, as a share of vdd,
+    with the step cap of the characterisation."""
     path = bench.netlist("pl_pgen_1")
     vdd = spice.CORNERS[FAST][1]
     rows = []
