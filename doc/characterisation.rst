@@ -20,11 +20,12 @@ each with its own supply source, input sources and load, so that one ngspice
 process holds many measurements. Each cell and corner is one job, and the jobs
 run in a pool of ``nproc`` processes with one ngspice thread each.
 
-The internal step is capped at 10 ps in the delay runs. A 20 ps cap moved the
-20-80 % slew of ``pl_lat_1`` into 1 fF by 4 ps (10 %) against a 2 ps cap,
-while 10 ps stayed within 1 ps. The constraint trials use a 20 ps cap, which
-kept every setup and hold of the typical corner within 3.2 ps of a run with a
-10 ps cap.
+The internal step is capped at 10 ps in the delay runs. In ``python -m
+nipla.study.char_settings`` on commit aeea887, the 20-80 % rise of Q of
+``pl_lat_1`` into 1 fF at typ was 24.3 ps with a 2 ps cap, 25.2 ps with 10 ps
+and 28.1 ps with 20 ps. The constraint trials use a 20 ps cap, which in the
+same run kept every setup and hold of the typical corner within 3.1 ps of a
+run with a 10 ps cap.
 
 .. list-table:: Table indices
    :header-rows: 1
@@ -88,7 +89,8 @@ resets.
 
 The CLK slew stops at 0.4 ns. With a 1 ns CLK ramp at the fast corner, CLK and
 its delayed copy overlap for too short a time, and the pulse into 200 fF peaks
-at 0.71 of VDD. At 0.4 ns it still reaches 0.98. The characteriser fails on any
+at 0.71 of VDD, against 0.98 at 0.4 ns and 0.94 at 0.6 ns (``python -m
+nipla.study.char_settings`` on commit aeea887). The characteriser fails on any
 pulse that peaks below 0.9 of VDD or that is followed by more than 0.1 of VDD
 after CLK falls.
 
