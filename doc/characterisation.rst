@@ -165,8 +165,10 @@ and P, rise / fall.
 The ``pulse`` bench in ``signoff run signoff/nipla.toml`` on the same commit
 gave a margin of 124, 218 and 70 ps over the least write pulse at typ, slow
 and fast. The far-end width (226, 370 and 142 ps) is 23 to 28 % wider than the
-schematic figures in the pulse width note, because the extracted wiring on the
-delay chain (about 1.1 fF a node, 0.4 fF of it to CLK) slows the chain.
+schematic figures in the pulse width note. The extracted netlist adds wiring
+capacitance to every node of the delay chain, part of it to CLK, which runs
+beside the chain. No committed run yet splits the difference between that
+wiring and the latch loads.
 
 Against the kit latch
 ---------------------
