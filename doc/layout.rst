@@ -134,6 +134,90 @@ three inverters with 2, 5 and 16 fingers drives P. Blocks are split by the
 * The 16-finger stage uses straight straps, and its Metal1 line at level A is
   the P pin.
 
+maj3_1
+------
+
+``maj3_1`` is 9 sites wide. It holds a mirror majority gate, whose output
+``vote_b`` is the complement of the majority, and an output inverter that
+drives X. The mirror gate is one diffusion strip of five gates. From left to
+right they take A, B, C, B and A, between the columns n2 (its first half),
+VSS, n2, ``vote_b``, n1 and VSS, and the pMOS strip repeats the order with
+VDD and p2 and p1.
+
+* A joins its two gates on a Metal1 line at level M, which is the A pin. B
+  joins its gates at level B, which is the B pin. C is a pad at level A with
+  a Metal1 drop into the nMOS band, and the pad and the drop form the C pin.
+* The two halves of n2 and of p2 are joined on Metal2 over the nMOS band
+  (y = 0.95) and over the pMOS band (y = 2.45).
+* ``vote_b`` crosses the middle band on a Metal2 column from its nMOS
+  contacts to its pMOS contacts, so that level M stays free for the A line.
+  A Metal2 bar at level M takes it to the gate pad of the output inverter,
+  which stands 0.315 um from its supply column so that its pad clears the
+  last pad of the mirror gate.
+
+tplat_1
+-------
+
+``tplat_1`` is 35 sites (16.80 um) wide. It holds three latch copies A, B and
+C, side by side, and at its right end the mirror majority gate of ``maj3_1``
+without its output inverter. The copies store the complement of D on ``qa``,
+``qb`` and ``qc``, and the mirror gate drives Q from them directly, so Q
+follows D with one stage after the storage nodes.
+
+Each copy has the devices and sizes of ``pl_lat_1`` without its output
+inverter. From left to right it holds the data inverter, the pass gate, the
+storage node, the clocked keeper, the forward inverter and its own P
+inverter. The P inverter of one copy shares its supply column with the data
+inverter of the next. The clocked keeper differs from ``pl_lat_1`` in one
+place: its pMOS gate takes ``store_b`` over the top of the keeper on a poly
+bar, so that its nMOS gate can take the complement of P on a pad at level M.
+
+Two nets cross all three copies and three storage nodes reach the voter, so
+the cell uses Metal2 on fixed heights (centres):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Net
+     - y (um)
+     - Route
+   * - ``qb``
+     - 0.505
+     - from the nMOS contacts of ``qb`` to a drop on the C-input gate of the
+       voter
+   * - ``qa``
+     - 0.915
+     - from the nMOS contacts of ``qa`` to a leg left of the voter, which
+       joins its A line at level M
+   * - P
+     - 1.325
+     - one bar through the vias on the P pads of the pass gates and the P
+       inverters; it is the P pin
+   * - complement of P
+     - 2.00
+     - inside each copy, from its P inverter to the pass gate and the keeper
+   * - ``qc``
+     - 2.91
+     - from the pMOS contacts of ``qc`` to a rise on the B-input gate of the
+       voter
+   * - D
+     - 3.325
+     - one bar with a leg down to the gate pad of each data inverter; the bar
+       is the Metal2 part of the D pin
+
+The D leg of each copy lies left of its pass gate, outside the span of that
+copy's complement bar, and ``qc`` leaves copy C right of the last D leg. The
+P and D bars keep at least 0.21 um from the Metal2 landings of stacked vias
+on the rails. D is also a Metal1 pin on the gate pad of copy A, and Q is a
+Metal2 pin on the output column of the voter.
+
+The labels ``qa``, ``qb`` and ``qc`` on Metal1 name the storage nodes in the
+top cell, so that benches can force and probe them in the extracted netlist.
+The drain diffusions of the storage nodes, between each pass gate and its
+keeper gate, are 4.205 um apart from copy to copy (the copy pitch), and
+``nipla.layout.tplat_1.storage_diffusion`` gives their boxes.
+
 Cell sizes
 ----------
 
@@ -157,6 +241,14 @@ given for comparison.
      - 46
      - 22.08
      - 83.462
+   * - ``maj3_1``
+     - 9
+     - 4.32
+     - 16.330
+   * - ``tplat_1``
+     - 35
+     - 16.80
+     - 63.504
    * - ``sg13g2_dlhq_1`` (kit)
      - 17
      - 8.16

@@ -150,6 +150,8 @@ def read_layout(gds, cell, ports):
         for text in labels(metal + ".text"):
             point = text.position()
             touched = [index for index, polygon in enumerate(polygons) if polygon.inside(point)]
+            if not touched and text.string not in ports:
+                continue        # an inner net named for probes, not a port
             if not touched:
                 others = [other for other in METALS if other != metal
                           and any(polygon.inside(point) for polygon in shapes[other].each())]

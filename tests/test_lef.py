@@ -80,6 +80,14 @@ def test_valid_cell(tmp_path):
         assert expected in text
 
 
+def test_inner_net_label_is_no_pin(tmp_path):
+    inner = [("Metal1", (0.25, 0.5, 0.45, 1.2)), ("Metal1.text", "store", (0.35, 0.9))]
+    gds, cdl = build(tmp_path, changed(inner=inner))
+    shapes = read_layout(gds, CELL, read_pininfo(cdl, CELL))
+    assert "store" not in shapes["pins"]
+    assert (250, 500, 450, 1200) in shapes["obstructions"]["Metal1"]
+
+
 def test_output_is_identical_on_every_run(tmp_path):
     build(tmp_path, valid())
     arguments = [CELL, "--gds", str(tmp_path / "gds"), "--cdl", str(tmp_path / "cells")]

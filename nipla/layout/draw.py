@@ -184,6 +184,13 @@ class Cell:
         self.centred("Metal1", x, y, VIA1 + 0.02, VIA1 + 2 * VIA1_M1)
         self.centred("Metal2", x, y, M2_WIDTH, VIA1 + 2 * VIA1_M1)
 
+    def via(self, x, y, m1="v", m2="v"):
+        """Via1 whose Metal1 and Metal2 landings have their endcaps up and down (v) or left and right (h)."""
+        self.via1(x, y)
+        long, short = VIA1 + 2 * VIA1_M1, VIA1 + 0.02
+        self.centred("Metal1", x, y, *((short, long) if m1 == "v" else (long, short)))
+        self.centred("Metal2", x, y, *((M2_WIDTH, long) if m2 == "v" else (long, M2_WIDTH)))
+
     def m2(self, left, bottom, right, top):
         self.box("Metal2", left, bottom, right, top)
 

@@ -1,0 +1,103 @@
+from nipla.layout.draw import LEVEL, M2_WIDTH, Cell
+
+# SIZES (um, nMOS and pMOS)
+VOTE = (0.50, 0.78)
+OUT = (0.60, 0.98)
+
+SITES = 9
+
+# LANDING HEIGHTS OF THE VOTER'S OWN METAL2
+JOIN_N = 0.95            # n2 to its twin, over the nMOS band
+JOIN_P = 2.45            # p2 to its twin, over the pMOS band
+
+
+def mirror(cell, left, right_supply=True):
+    """Mirror majority gate from the column at x = left; returns its column positions.
+
+    Gates from left to right take y, y's partner x, z, x, y (g0 to g4). The twin
+    halves of n2 and p2 are joined on Metal2, and the output vote_b crosses the
+    middle band on Metal2 as well, so that level M stays free for the y line."""
+    at = {"twin": left}
+    at["g0"] = at["twin"] + 0.255
+    at["supply0"] = at["g0"] + 0.255
+    at["g1"] = at["supply0"] + 0.255
+    at["n2"] = at["g1"] + 0.255
+    at["g2"] = at["n2"] + 0.39
+    at["out"] = at["g2"] + 0.39
+    at["g3"] = at["out"] + 0.39
+    at["n1"] = at["g3"] + 0.25
+    at["g4"] = at["n1"] + 0.25
+    at["supply1"] = at["g4"] + 0.30
+
+    # ACTIV AND GATES
+    end = 0.15
+    cell.nmos(at["twin"] - end, at["supply1"] + end, VOTE[0])
+    cell.pmos(at["twin"] - end, at["supply1"] + end, VOTE[1])
+    for gate in ("g0", "g1", "g2", "g3", "g4"):
+        cell.gate(at[gate], *VOTE)
+
+    # GATE PADS
+    cell.poly_pad(at["g0"], "M")
+    cell.poly_pad(at["g1"], "B")
+    cell.poly_pad(at["g2"], "A")
+    cell.poly_pad(at["g3"], "B")
+    cell.poly_pad(at["g4"], "M")
+    cell.line(at["g0"], at["g4"], "M")
+    cell.line(at["g1"], at["g3"], "B")
+
+    # DIFFUSION COLUMNS
+    cell.supply(at["supply0"], *VOTE)
+    if right_supply:
+        cell.supply(at["supply1"], *VOTE)
+    for column in ("twin", "n2", "out"):
+        cell.strap(at[column], n=VOTE[0])
+        cell.strap(at[column], p=VOTE[1])
+
+    # TWINS AND OUTPUT ON METAL2
+    half = M2_WIDTH / 2
+    for column in ("twin", "n2"):
+        cell.via(at[column], JOIN_N, m2="h")
+        cell.via(at[column], JOIN_P)
+    cell.via(at["out"], JOIN_N)
+    cell.via(at["out"], JOIN_P)
+    for y in (JOIN_N, JOIN_P):
+        cell.m2(at["twin"] - half, y - half, at["n2"] + half, y + half)
+    cell.m2(at["out"] - half, JOIN_N, at["out"] + half, JOIN_P)
+    return at
+
+
+def draw():
+    cell = Cell("maj3_1", SITES)
+    at = mirror(cell, 0.27, right_supply=False)
+
+    # OUTPUT INVERTER
+    # The gate stands off its supply column so that its pad clears the voter's last pad.
+    gate = at["supply1"] + 0.315
+    out = gate + 0.255
+    cell.nmos(at["supply1"] - 0.15, out + 0.15, OUT[0])
+    cell.pmos(at["supply1"] - 0.15, out + 0.15, OUT[1])
+    cell.gate(gate, *OUT)
+    pad = gate - 0.135
+    cell.poly_pad(pad, "M", metal_width=0.21)
+    cell.box("Metal1", pad - 0.105, LEVEL["M"] - 0.215, pad + 0.105, LEVEL["M"] + 0.215)
+    cell.supply(at["supply1"], *OUT)
+    cell.strap(out, n=OUT[0], p=OUT[1], width=0.21)
+    cell.via(pad, LEVEL["M"])
+    half = M2_WIDTH / 2
+    cell.m2(at["out"] - half, LEVEL["M"] - half, pad + half, LEVEL["M"] + half)
+
+    # INPUT C DROP
+    drop = 0.60
+    cell.box("Metal1", at["g2"] - 0.105, drop, at["g2"] + 0.105, LEVEL["A"])
+
+    # PINS
+    level = LEVEL
+    cell.box("Metal1.pin", at["g0"] - 0.13, level["M"] - 0.08, at["g4"] + 0.13, level["M"] + 0.08)
+    cell.label("Metal1.text", "A", at["g0"], level["M"])
+    cell.box("Metal1.pin", at["g1"] - 0.13, level["B"] - 0.08, at["g3"] + 0.13, level["B"] + 0.08)
+    cell.label("Metal1.text", "B", at["g1"], level["B"])
+    cell.box("Metal1.pin", at["g2"] - 0.105, drop, at["g2"] + 0.105, level["A"] + 0.08)
+    cell.label("Metal1.text", "C", at["g2"], level["A"])
+    cell.box("Metal1.pin", out - 0.105, 0.65, out + 0.105, 3.00)
+    cell.label("Metal1.text", "X", out, level["M"])
+    return cell
