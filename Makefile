@@ -1,5 +1,5 @@
 PYTHON ?= python3
-CELLS := pl_lat_1 pl_pgen_1
+CELLS := pl_lat_1 pl_pgen_1 maj3_1 tplat_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 
 .PHONY: all views layout lef extract char liberty verilog signoff check test clean

@@ -35,13 +35,13 @@ run with a 10 ps cap.
      - Values
    * - Input slew, delay and power tables
      - 0.01, 0.05, 0.15, 0.4, 1.0 ns
-   * - Load, ``pl_lat_1``
+   * - Load, ``pl_lat_1``, ``tplat_1`` and ``maj3_1``
      - 1, 4, 12, 30, 60 fF (``max_capacitance`` 60 fF)
    * - CLK slew, ``pl_pgen_1``
      - 0.01, 0.05, 0.1, 0.2, 0.4 ns (``max_transition`` 0.4 ns)
    * - Load, ``pl_pgen_1``
      - 5, 20, 60, 120, 200 fF (``max_capacitance`` 200 fF)
-   * - Slews of D and P, constraints
+   * - Slews of D and P, constraints of ``pl_lat_1`` and ``tplat_1``
      - 0.01, 0.15, 1.0 ns (3x3)
 
 pl_lat_1
@@ -101,6 +101,42 @@ pulse of one ``pl_lat_1`` with the far end's slower edge. The ``pulse_margin``
 and ``pulse_single`` rows of ``signoff/nipla.toml`` bind its figures. The
 specification's ``pgen_margin`` rows are defined on the phase net of
 ``tmr_chain32``, so they stay pending until that block exists.
+
+maj3_1
+------
+
+``maj3_1`` is characterised as a combinational cell by ``nipla.char.gate``. Its
+Liberty cell has no latch group and no clock pin, and X carries the function
+``(A&B)|(B&C)|(C&A)``. Each input has two side states in which X follows it
+(for A: B=1, C=0 and B=0, C=1) and two in which X stays (B=C=0 and B=C=1). The
+side states are found from the function, so a cell whose function has an
+inverting or non-unate input is refused.
+
+A delay run at each input slew holds one instance for every input, following
+side state and load, and one at the least load for every input and staying
+side state. The input rises and falls once, so every run gives both edges of
+X. Each arc is ``combinational`` and ``positive_unate``. At every table point
+we keep the slower of the two following side states, and the transition comes
+from that same state, because STA applies the arc to any side state. The
+internal energy is written for each following side state with its ``when``,
+less the leakage over the window and, where X rises, less C V squared of the
+load. The staying states give the input pins' own energy, also with ``when``.
+
+We take the pin capacitance as the largest charge over the swing among the
+four side states, at 0.15 ns and the least load. Leakage is the supply current
+at the operating point of all eight input states. A delay run that leaves X
+more than 10 % of VDD off the rail that the function gives fails.
+
+tplat_1
+-------
+
+``tplat_1`` goes through the same runs as ``pl_lat_1``, with ``nipla.char.latch``
+and the same indices, constraint slews and pass rules. Q is the output of the
+voter, so the setup, hold and pulse width trials read the three copies through
+it. In the leakage run the ``.nodeset`` sets all three storage nodes (``qa``,
+``qb`` and ``qc``, each the complement of Q). A nodeset on a missing node is
+dropped by ngspice without a word, so the characteriser fails when one of the
+three is not a net of the extracted netlist.
 
 Results
 -------

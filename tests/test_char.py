@@ -1,9 +1,11 @@
+import itertools
+import re
 from pathlib import Path
 
 import pytest
 
 from nipla import spice
-from nipla.char import latch, measure, pgen
+from nipla.char import gate, latch, measure, pgen
 from nipla.char.bench import RAMP, Deck, Ramp, netlist
 from nipla.char.search import STOP_NS, SearchError, grid_search
 
@@ -213,6 +215,140 @@ def test_narrow_pulse_peaks_below_the_rail():
     assert max(values) == pytest.approx(0.5 + 0.1 / 0.8)
     rise = measure.crossing(time, values, 0.5, "rise")
     assert measure.crossing(time, values, 0.5, "fall", rise) - rise == pytest.approx(0.1)
+
+
+# GATE
+
+MAJORITY = "(A&B)|(B&C)|(C&A)"
+
+
+def test_majority_function():
+    for a, b, c in itertools.product((0, 1), repeat=3):
+        assert gate.evaluate(MAJORITY, {"A": a, "B": b, "C": c}) == int(a + b + c >= 2)
+    assert gate.evaluate("!A&B", {"A": 0, "B": 1}) == 1
+
+
+@pytest.mark.parametrize("function", ["A&Q", "A+B", "__import__('os')", ""])
+def test_function_that_cannot_be_read_fails(function):
+    with pytest.raises(gate.GateError):
+        gate.evaluate(function, {"A": 1, "B": 0})
+
+
+def test_side_states_of_the_majority():
+    follow, stay = gate.side_states(MAJORITY, ("A", "B", "C"), "A")
+    assert follow == [{"B": 0, "C": 1}, {"B": 1, "C": 0}]
+    assert stay == [{"B": 0, "C": 0}, {"B": 1, "C": 1}]
+    with pytest.raises(gate.GateError):
+        gate.side_states("!A|B", ("A", "B"), "A")
+
+
+@pytest.mark.parametrize("candidates", [[(0.10, 0.05), (0.12, 0.03)], [(0.12, 0.03), (0.10, 0.05)]])
+def test_slower_side_state_is_kept_with_its_own_slew(candidates):
+    assert gate.slowest(candidates) == (0.12, 0.03)
+
+
+@pytest.mark.parametrize("charges", [[0.0042, 0.0054], [0.0054, 0.0042]])
+def test_capacitance_takes_the_larger_charge(charges):
+    assert gate.capacitance(charges, 1.2) == pytest.approx(0.0045)
+
+
+@pytest.mark.parametrize("charges", [[], [0.005, 0.0], [-0.001, 0.005]])
+def test_capacitance_without_a_positive_charge_fails(charges):
+    with pytest.raises(gate.GateError):
+        gate.capacitance(charges, 1.2)
+
+
+def test_gate_without_extracted_netlist_fails(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        gate.characterise("maj3_1", TYPICAL, tmp_path / "runs", 16.33, tmp_path)
+    (tmp_path / "maj3_1.spice").write_text(".subckt maj3_2 A B C X VDD VSS\n.ends\n")
+    with pytest.raises(spice.SpiceError):
+        gate.characterise("maj3_1", TYPICAL, tmp_path / "runs", 16.33, tmp_path)
+    assert not (tmp_path / "runs").exists()
+
+
+def stand_in(tmp_path):
+    path = tmp_path / "maj3_1.spice"
+    path.write_text(".subckt maj3_1 A B C X VDD VSS\n.ends maj3_1\n")
+    return path
+
+
+def fake_ngspice(monkeypatch, rows):
+    """ngspice replaced by a writer of the deck's waveform file, cut or spoilt by rows."""
+    def simulate(deck, folder, minutes=10):
+        names = re.search(r"(?m)^wrdata waves.txt (.*)$", deck).group(1).split()
+        stop = float(re.search(r"(?m)^tran \S+ (\S+)n", deck).group(1)) * 1e-9
+        lines = [" ".join(["time"] + names)]
+        lines += rows(len(names), stop)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "waves.txt").write_text("\n".join(lines) + "\n")
+        return ""
+    monkeypatch.setattr(spice, "simulate", simulate)
+
+
+def flat(count, stop, cut=None):
+    rows = [" ".join([f"{moment:.6g}"] + ["0"] * count) for moment in (0.0, stop / 2, stop)]
+    if cut:
+        rows[-1] = rows[-1][:cut]
+    return rows
+
+
+@pytest.mark.parametrize("rows", [
+    lambda count, stop: flat(count, stop, cut=20),                      # truncated last row
+    lambda count, stop: [row.replace(" 0 ", " 0.0x ", 1) for row in flat(count, stop)],
+    lambda count, stop: [],                                            # header only
+])
+def test_gate_on_a_garbled_waveform_fails(tmp_path, monkeypatch, rows):
+    fake_ngspice(monkeypatch, rows)
+    with pytest.raises(measure.MeasureError):
+        gate.delay_run("maj3_1", TYPICAL, tmp_path / "delay0", stand_in(tmp_path), 0.01)
+
+
+def test_gate_on_a_waveform_without_edges_fails(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, flat)
+    run = gate.delay_run("maj3_1", TYPICAL, tmp_path / "delay0", stand_in(tmp_path), 0.01)
+    with pytest.raises((measure.MeasureError, gate.GateError)):
+        gate.run_figures(*run, "X", MAJORITY, 1.2, 100.0)
+
+
+# STORAGE NODES
+
+def leakage_deck(tmp_path, monkeypatch, cell, body):
+    path = tmp_path / f"{cell}.spice"
+    path.write_text(f".subckt {cell} D P Q VDD VSS\n{body}.ends {cell}\n")
+    decks = []
+
+    def run(deck, folder, names, minutes=10):
+        decks.append(deck)
+        raise spice.SpiceError("stopped after the deck was written")
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SpiceError, match="stopped"):
+        latch.leakage_run(cell, TYPICAL, tmp_path / "leakage", path)
+    return decks[0]
+
+
+def test_leakage_sets_every_storage_node(tmp_path, monkeypatch):
+    nets = "X0 qa P D VSS sg13_lv_nmos\nX1 qb P D VSS sg13_lv_nmos\nX2 qc P D VSS sg13_lv_nmos\n"
+    deck = leakage_deck(tmp_path, monkeypatch, "tplat_1", nets)
+    assert ".nodeset v(q0)=0.0 v(x0.qa)=1.2 v(x0.qb)=1.2 v(x0.qc)=1.2\n" in deck
+    assert ".nodeset v(q1)=1.2 v(x1.qa)=0.0 v(x1.qb)=0.0 v(x1.qc)=0.0\n" in deck
+
+
+def test_leakage_of_the_single_latch_keeps_its_nodeset(tmp_path, monkeypatch):
+    deck = leakage_deck(tmp_path, monkeypatch, "pl_lat_1", "X0 store_b store VSS VSS sg13_lv_nmos\n")
+    assert ".nodeset v(q0)=0.0 v(x0.store)=1.2\n" in deck
+
+
+@pytest.mark.parametrize("cell, body", [
+    ("tplat_1", "X0 qa P D VSS sg13_lv_nmos\nX1 qb P D VSS sg13_lv_nmos\nX2 qc_b P D VSS sg13_lv_nmos\n"),
+    ("pl_lat_1", "X0 store_b P D VSS sg13_lv_nmos\n"),
+    ("pl_lat_9", "X0 store P D VSS sg13_lv_nmos\n"),
+])
+def test_missing_storage_node_fails(tmp_path, cell, body):
+    path = tmp_path / f"{cell}.spice"
+    path.write_text(f".subckt {cell} D P Q VDD VSS\n{body}.ends {cell}\n")
+    with pytest.raises(latch.LatchError):
+        latch.storage_nodes(path, cell)
 
 
 # HAND CHECKS ON IDEAL CELLS

@@ -46,7 +46,7 @@ def test_yosys_reads(library):
                          capture_output=True, text=True, timeout=60)
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
-    assert "Imported 2 cell types" in output
+    assert "Imported 4 cell types" in output
     assert not [line for line in output.splitlines() if "Warning" in line or "ERROR" in line], output
 
 
@@ -82,6 +82,33 @@ def test_round_trip(library):
     assert [(state["when"].value, state["value"]) for state in generator.get_groups("leakage_power")] == \
         [("!CLK&!P", 1210.5), ("CLK&!P", 1348.2)]
 
+    triple = parsed.get_groups("cell", "tplat_1")[0]
+    assert triple["area"] == 63.504
+    assert triple.get_group("latch")["data_in"].value == "D"
+    assert triple.get_groups("pin", "P")[0]["clock"] == "true"
+
+
+def test_combinational_cell(library):
+    voter = parse_liberty(library.read_text()).get_groups("cell", "maj3_1")[0]
+    assert voter["area"] == 16.3296
+    assert not voter.get_groups("latch")
+    assert [pin.args[0] for pin in voter.get_groups("pin")] == ["A", "B", "C", "X"]
+    assert all(pin.get("clock") is None for pin in voter.get_groups("pin"))
+
+    output = voter.get_groups("pin", "X")[0]
+    assert output["function"].value == "(A&B)|(B&C)|(C&A)"
+    assert [(arc["related_pin"].value, arc["timing_type"], arc["timing_sense"])
+            for arc in output.get_groups("timing")] == \
+        [(pin, "combinational", "positive_unate") for pin in ("A", "B", "C")]
+    assert output.get_groups("timing")[1].get_group("cell_fall").get_array("values")[2, 2] == 0.2028
+    assert [(power["related_pin"].value, power["when"].value) for power in output.get_groups("internal_power")] == \
+        [("A", "B&!C"), ("A", "!B&C"), ("B", "A&!C"), ("B", "!A&C"), ("C", "A&!B"), ("C", "!A&B")]
+
+    side = voter.get_groups("pin", "C")[0]
+    assert side["capacitance"] == 0.00255
+    assert [power["when"].value for power in side.get_groups("internal_power")] == ["!A&!B", "A&B"]
+    assert len(voter.get_groups("leakage_power")) == 8
+
 
 def test_numbers_are_fixed():
     assert [number(value) for value in (0.1 + 0.2, 1e-7, -0.0, 1234567.0, 25, -0.0475)] == \
@@ -97,12 +124,16 @@ def test_output_is_stable(tmp_path):
 
 # VALIDATION
 
+def named(cases, cell):
+    return next(record for record in cases if record["cell"] == cell)
+
+
 def latch_arc(cases):
-    return cases[0]["timing"][0]
+    return named(cases, "pl_lat_1")["timing"][0]
 
 
 def other_corner(cases):
-    cases[1].update(corner="slow_1p08V_125C", process="ss", vdd=1.08, temp=125)
+    named(cases, "pl_pgen_1").update(corner="slow_1p08V_125C", process="ss", vdd=1.08, temp=125)
 
 
 def bad_slews(cases):
@@ -122,7 +153,8 @@ def equal_slews(cases):
     (lambda cases: cases[0]["pins"][0].pop("rise_capacitance"), "missing key 'rise_capacitance'"),
     (lambda cases: latch_arc(cases)["cell_rise"].pop(), "cell_rise is 4x5, its indices give 5x5"),
     (lambda cases: latch_arc(cases)["cell_rise"][3].pop(), "cell_rise is 5x4,5, its indices give 5x5"),
-    (lambda cases: cases[0]["constraints"][2]["rise_constraint"].append(0.4), "is 4, its indices give 3"),
+    (lambda cases: named(cases, "pl_lat_1")["constraints"][2]["rise_constraint"].append(0.4),
+     "is 4, its indices give 3"),
     (lambda cases: latch_arc(cases)["cell_rise"][2].__setitem__(2, math.nan), "not a finite number"),
     (lambda cases: cases[1]["leakage"][0].__setitem__("value", math.inf), "not a finite number"),
     (lambda cases: latch_arc(cases)["cell_rise"][2].__setitem__(2, "0.1"), "is not a number"),
@@ -131,7 +163,10 @@ def equal_slews(cases):
     (other_corner, "different corners"),
     (lambda cases: cases[0].__setitem__("vdd", 1.08), "do not match corner"),
     (lambda cases: cases[0].__setitem__("corner", "typ_1p50V_25C"), "unknown corner typ_1p50V_25C"),
-    (lambda cases: cases[0]["pins"][2].__setitem__("max_capacitance", 0.060001), "beyond the largest load 0.06"),
+    (lambda cases: named(cases, "pl_lat_1")["pins"][2].__setitem__("max_capacitance", 0.060001),
+     "beyond the largest load 0.06"),
+    (lambda cases: named(cases, "maj3_1")["pins"][3].__setitem__("function", "(A&B)|(B&D)"), "names D, which"),
+    (lambda cases: named(cases, "maj3_1")["pins"][3].__setitem__("function", "IQ"), "names IQ, which"),
     (lambda cases: latch_arc(cases).__setitem__("related_pin", "Q"), "not an input pin"),
     (lambda cases: cases.append(cases[0]), "given twice"),
 ])

@@ -6,9 +6,10 @@ import time
 from pathlib import Path
 
 from nipla import lef, spice
-from nipla.char import latch, pgen
+from nipla.char import gate, latch, pgen
 
-KINDS = {"pl_lat_1": latch, "pl_pgen_1": pgen}
+# Longest first, which is the order in which the jobs are started
+KINDS = {"tplat_1": latch, "pl_lat_1": latch, "pl_pgen_1": pgen, "maj3_1": gate}
 
 
 def job(cell, corner, out, work, lef_folder, extracted):
@@ -40,7 +41,7 @@ def main(argv=None):
 
     # One process for each cell and corner; the longest go first.
     jobs = [(cell, corner) for cell in arguments.cells for corner in arguments.corners]
-    jobs.sort(key=lambda pair: (KINDS[pair[0]] is not latch, "slow" not in pair[1]))
+    jobs.sort(key=lambda pair: (list(KINDS).index(pair[0]), "slow" not in pair[1]))
     failed = []
     with concurrent.futures.ProcessPoolExecutor(max(1, arguments.jobs)) as pool:
         futures = {pool.submit(job, cell, corner, arguments.out, arguments.work, arguments.lef,

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 from nipla import spice
@@ -169,10 +170,27 @@ def idle_tables(run, vdd, leakage_pw):
 
 # LEAKAGE
 
-STORE = "store"          # storage node, the complement of Q, as the schematic names it
+STORAGE = {  # nodes that hold the complement of Q, as the schematic names them
+    "pl_lat_1": ("store",),
+    "tplat_1": ("qa", "qb", "qc"),
+}
 LEAKAGE_STATES = (   # (D, P, Q)
     (0, 0, 0), (0, 0, 1), (1, 0, 0), (1, 0, 1), (0, 1, 0), (1, 1, 1),
 )
+
+
+def storage_nodes(path, cell):
+    """The storage nodes of cell, each of which must be a net of its netlist."""
+    if cell not in STORAGE:
+        raise LatchError(f"no storage nodes known for {cell}")
+    text = Path(path).read_text()
+    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b", text)
+    if not body:
+        raise LatchError(f"{path}: no .subckt {cell} closed by .ends")
+    for node in STORAGE[cell]:
+        if not re.search(rf"(?i)(?<![\w.]){re.escape(node)}(?![\w.])", body.group(0)):
+            raise LatchError(f"{path}: {cell} has no net {node}, so its leakage states cannot be set")
+    return STORAGE[cell]
 
 
 def leakage_run(cell, corner, folder, path):
@@ -180,13 +198,16 @@ def leakage_run(cell, corner, folder, path):
     vdd = spice.CORNERS[corner][1]
     lines = [f"* {cell} leakage per state", spice.header(corner).rstrip(), f".include {path}"]
     names = ports(path, cell)
+    storage = storage_nodes(path, cell)
     for index, (data, pulse, stored) in enumerate(LEAKAGE_STATES):
         nodes = {"D": f"d{index}", "P": f"p{index}", "Q": f"q{index}", "VDD": f"vdd{index}", "VSS": "0"}
         lines.append(f"x{index} {' '.join(nodes[name] for name in names)} {cell}")
         lines.append(f"vdd{index} vdd{index} 0 {vdd}")
         lines.append(f"vd{index} d{index} 0 {data * vdd}")
         lines.append(f"vp{index} p{index} 0 {pulse * vdd}")
-        lines.append(f".nodeset v(q{index})={stored * vdd} v(x{index}.{STORE})={(1 - stored) * vdd}")
+        settings = [f"v(q{index})={stored * vdd}"]
+        settings += [f"v(x{index}.{node})={(1 - stored) * vdd}" for node in storage]
+        lines.append(".nodeset " + " ".join(settings))
     probes = [f"q{index}" for index in range(len(LEAKAGE_STATES))]
     probes += [f"i{index}" for index in range(len(LEAKAGE_STATES))]
     lines += [".control", "set num_threads=1", "op"]

@@ -233,9 +233,17 @@ def check_record(record, where="record"):
                            f"do not match corner {corner} ({process}, {vdd} V, {temp} C)")
 
     pins = _check_pins(record, where)
+    known = {name for name, direction in pins.items() if direction == "input"}
     if "latch" in record:
         _pin(record["latch"], "enable", pins, "input", f"{where} latch")
         _pin(record["latch"], "data_in", pins, "input", f"{where} latch")
+        known |= {"IQ", "IQN"}
+    for pin in record["pins"]:
+        if "function" in pin:
+            strange = sorted(set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", pin["function"])) - known)
+            if strange:
+                raise LibertyError(f"{where} pin {pin['name']}: function {pin['function']} names "
+                                   f"{', '.join(strange)}, which is neither an input nor the latch state")
     largest = _check_arcs(record, pins, where)
     for pin in record["pins"]:
         if pin["direction"] == "output" and pin["name"] in largest \
