@@ -1,16 +1,23 @@
 import argparse
 import concurrent.futures
+import hashlib
+import json
+import math
 import os
+import re
+import shlex
 import subprocess
+import sys
 from bisect import bisect_right
 from pathlib import Path
+from time import monotonic
 
 from liberty.parser import parse_liberty
 
 from nipla import lef, spice
 from nipla.char import measure
 from nipla.char.bench import EXTRACTED, RAMP, Deck, Ramp, netlist
-from nipla.char.latch import SETTLE, ports
+from nipla.char.latch import SETTLE, pin_charge, ports, supply_energy
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/nipla.toml"
@@ -29,6 +36,14 @@ LOAD = 0.004             # pF on Q
 LEAD = 0.5               # D is at its new level this long before the enable starts to rise
 AXES = ("input_net_transition", "total_output_net_capacitance")
 
+# ENABLE PULSES (name, level of Q before, level after)
+PULSES = (("write_rise", 0, 1), ("same_1", 1, 1), ("write_fall", 1, 0), ("same_0", 0, 0))
+ENERGIES = tuple(name for name, _, _ in PULSES) + ("enable",)
+
+# RECORD
+COMMAND = "python -m nipla.study.latch_compare"
+FED = ("nipla", "cells", "lef")         # a figure depends on these folders
+
 
 class StudyError(Exception):
     pass
@@ -37,15 +52,32 @@ class StudyError(Exception):
 # BENCH
 
 def events(ramp):
-    """Start of each measured enable edge, and the window in which Q must settle."""
+    """Start of each enable pulse and of its falling edge, and the window in which Q must settle.
+
+    Each pulse is followed by a quiet window before anything else moves, so that its supply
+    energy can be taken from the start of its rise to one window after the start of its fall."""
     window = ramp + SETTLE
     at = {"rise": 1.0}
     at["close_rise"] = at["rise"] + window
-    at["d_fall"] = at["close_rise"] + ramp + 0.2
+    at["same_1"] = at["close_rise"] + window
+    at["close_same_1"] = at["same_1"] + window
+    at["d_fall"] = at["close_same_1"] + window
     at["fall"] = at["d_fall"] + LEAD
     at["close_fall"] = at["fall"] + window
-    at["stop"] = at["close_fall"] + ramp + 0.2
+    at["same_0"] = at["close_fall"] + window
+    at["close_same_0"] = at["same_0"] + window
+    at["stop"] = at["close_same_0"] + window
     return at, window
+
+
+def pulse_windows(at, window):
+    """Start of the opening edge, start of the closing edge and end of the energy window of each pulse."""
+    starts = {"write_rise": "rise", "same_1": "same_1", "write_fall": "fall", "same_0": "same_0"}
+    found = {}
+    for name, start in starts.items():
+        close = at["close_" + start]
+        found[name] = (at[start], close, close + window)
+    return found
 
 
 def sources(enable, vdd, ramp):
@@ -54,8 +86,8 @@ def sources(enable, vdd, ramp):
 
     # The enable is high at the start, so that Q begins at the 0 that D holds.
     gate = Ramp(vdd, 1).to(0, 0.3)
-    gate.to(1, at["rise"], ramp).to(0, at["close_rise"], ramp)
-    gate.to(1, at["fall"], ramp).to(0, at["close_fall"], ramp)
+    for start in ("rise", "same_1", "fall", "same_0"):
+        gate.to(1, at[start], ramp).to(0, at["close_" + start], ramp)
     return {"D": data, enable: gate}
 
 
@@ -76,6 +108,39 @@ def delays(probe, index, enable, vdd, ramp):
     return found
 
 
+def energies(probe, index, enable, vdd, ramp, load=LOAD):
+    """Supply energy of each enable pulse and the enable pin's charge times VDD, in fJ.
+
+    The supply energy includes the charge of the load and the leakage over the window. The
+    enable figure is taken over the opening half of the pulse that leaves Q at 0, as the
+    characteriser takes its pin capacitance."""
+    at, window = events(ramp)
+    time = probe.time
+    output = probe.voltage("Q", index)
+    windows = pulse_windows(at, window)
+    found = {}
+    for name, old, new in PULSES:
+        start, _, end = windows[name]
+        before = measure.value_at(time, output, start)
+        after = measure.value_at(time, output, end)
+        for moment, value, level in ((start, before, old), (end, after, new)):
+            if abs(value - level * vdd) > 0.1 * vdd:
+                raise measure.MeasureError(f"{name}: Q is at {value:.3f} V at {moment:.3f} ns, not at {level * vdd:.2f} V")
+        if old == new:
+            low = measure.extreme(time, output, start, end, highest=False)
+            high = measure.extreme(time, output, start, end)
+            if max(high - old * vdd, old * vdd - low) > 0.1 * vdd:
+                raise measure.MeasureError(f"{name}: Q moved to {low:.3f} to {high:.3f} V on a pulse that keeps it")
+        found[name] = supply_energy(probe, index, vdd, start, end) * 1e3
+    start, close, _ = windows["same_0"]
+    found["enable"] = pin_charge(probe, enable, index, start, close) * vdd * 1e3
+    bound = load * vdd * vdd * 1e3
+    if found["write_rise"] <= bound:
+        raise measure.MeasureError(f"write_rise takes {found['write_rise']:.2f} fJ, not more than "
+                                   f"the {bound:.2f} fJ of the load alone")
+    return found
+
+
 def simulate(cell, corner, folder, path):
     vdd = spice.CORNERS[corner][1]
     ramp = SLEW * RAMP
@@ -85,7 +150,8 @@ def simulate(cell, corner, folder, path):
     at, _ = events(ramp)
     probe = deck.run(at["stop"], Path(folder) / corner / cell, path)
     try:
-        return delays(probe, index, enable, vdd, ramp)
+        return {"delay_ps": delays(probe, index, enable, vdd, ramp),
+                "energy_fj": energies(probe, index, enable, vdd, ramp)}
     except measure.MeasureError as error:
         raise measure.MeasureError(f"{cell} at {corner}: {error}") from None
 
@@ -187,6 +253,115 @@ def kit_reference(library, cell, enable, slew, load, where="Liberty"):
             "area": float(area)}
 
 
+# PROVENANCE
+
+def git(root, *arguments):
+    try:
+        done = subprocess.run(["git", "-C", str(root), *arguments], capture_output=True, text=True, timeout=60)
+    except FileNotFoundError:
+        raise StudyError("git is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise StudyError(f"git {arguments[0]} ran past a minute") from None
+    if done.returncode != 0:
+        raise StudyError(f"git {' '.join(arguments)} exited with {done.returncode}: {done.stderr.strip()}")
+    return done.stdout
+
+
+def head_commit(root=ROOT):
+    commit = git(root, "rev-parse", "--verify", "HEAD").strip()
+    if not re.fullmatch(r"[0-9a-f]{40}", commit):
+        raise StudyError(f"git rev-parse HEAD gave '{commit}'")
+    return commit
+
+
+def require_clean(root=ROOT, folders=FED):
+    """Refuse when the folders that feed a figure differ from HEAD, untracked files included."""
+    changed = git(root, "status", "--porcelain", "--untracked-files=all", "--", *folders).splitlines()
+    if changed:
+        shown = ", ".join(line[3:] for line in changed[:5]) + (", ..." if len(changed) > 5 else "")
+        raise StudyError(f"uncommitted changes in {' '.join(folders)} ({shown}); "
+                         "commit them first, so that the cited commit is the one that ran")
+
+
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+# RECORD
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def read_record(path):
+    """The record of a study run, with every field that a figure uses checked."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path}: no record")
+    try:
+        record = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise StudyError(f"{path}: unreadable record ({error})") from None
+
+    def field(parent, key, where):
+        if not isinstance(parent, dict) or key not in parent:
+            raise StudyError(f"{path}: no {where}")
+        return parent[key]
+
+    def numbers(parent, key, keys, where):
+        values = field(parent, key, where)
+        if not isinstance(values, dict) or set(values) != set(keys):
+            raise StudyError(f"{path}: {where} must hold exactly {', '.join(keys)}")
+        for name in keys:
+            if not is_number(values[name]):
+                raise StudyError(f"{path}: {where} {name} is not a number")
+        return values
+
+    command = field(record, "command", "command")
+    if not isinstance(command, str) or not command.startswith(COMMAND):
+        raise StudyError(f"{path}: command is not {COMMAND}")
+    commit = field(record, "commit", "commit")
+    if not isinstance(commit, str) or not re.fullmatch(r"[0-9a-f]{40}", commit):
+        raise StudyError(f"{path}: commit is not a 40-digit hash")
+    for key in ("slew_ns", "load_pf"):
+        if not is_number(field(record, key, key)) or record[key] <= 0:
+            raise StudyError(f"{path}: {key} is not a positive number")
+    corners = field(record, "corners", "corners")
+    if not isinstance(corners, dict) or list(corners) != list(spice.CORNERS):
+        raise StudyError(f"{path}: corners must be {', '.join(spice.CORNERS)}, in that order")
+    for corner, cells in corners.items():
+        for cell in ENABLES:
+            where = f"{corner} {cell}"
+            numbers(field(cells, cell, where), "delay_ps", ("rise", "fall"), f"{where} delay_ps")
+            numbers(field(cells, cell, where), "energy_fj", ENERGIES, f"{where} energy_fj")
+        numbers(cells, "kit_liberty", ("rise", "fall"), f"{corner} kit_liberty")
+    return record
+
+
+def write_record(path, command, commit, measured, references, netlists):
+    corners = {}
+    for corner in spice.CORNERS:
+        corners[corner] = {cell: measured[cell, corner] for cell in ENABLES}
+        corners[corner]["kit_liberty"] = {edge: references[corner][edge] for edge in ("rise", "fall")}
+    record = {
+        "generated": f"by {COMMAND}; do not edit",
+        "command": command,
+        "commit": commit,
+        "slew_ns": SLEW,
+        "load_pf": LOAD,
+        "netlists": {cell: {"path": os.path.relpath(netlist_path, ROOT), "sha256": digest(netlist_path)}
+                     for cell, netlist_path in netlists.items()},
+        "corners": corners,
+    }
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(json.dumps(record, indent=2) + "\n")
+    read_record(partial)
+    os.replace(partial, path)
+    return path
+
+
 # REPORT
 
 def ratio(own, reference):
@@ -195,11 +370,20 @@ def ratio(own, reference):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m nipla.study.latch_compare")
+    arguments_given = sys.argv[1:] if argv is None else list(argv)
+    parser = argparse.ArgumentParser(prog=COMMAND)
     parser.add_argument("--out", default="build/study/latch_compare")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
-    arguments = parser.parse_args(argv)
+    parser.add_argument("--record", help="write the figures and their provenance to this JSON file")
+    arguments = parser.parse_args(arguments_given)
     root = Path(arguments.out).resolve()
+    began = monotonic()
+
+    # The record names the commit, so the tree must be that commit for the whole run.
+    if arguments.record:
+        require_clean()
+        commit = head_commit()
+
     paths = {cell: extracted(cell) for cell in ENABLES}
     own_area = lef.area(LEF / f"{OWN_CELL}.lef")
 
@@ -224,15 +408,34 @@ def main(argv=None):
           f"| slower edge, {OWN_CELL} / {KIT_CELL} | kit Liberty {KIT_CELL} GATE to Q rise / fall (ps) |")
     print("|---|---|---|---|---|")
     for corner in spice.CORNERS:
-        own, kit = measured[OWN_CELL, corner], measured[KIT_CELL, corner]
+        own, kit = measured[OWN_CELL, corner]["delay_ps"], measured[KIT_CELL, corner]["delay_ps"]
         reference = references[corner]
         print(f"| {corner} | {own['rise']:.1f} / {own['fall']:.1f} | {kit['rise']:.1f} / {kit['fall']:.1f} "
               f"| {ratio(own, kit):.2f} | {reference['rise']:.1f} / {reference['fall']:.1f} |")
+    print()
+    print("Supply energy of one enable pulse (fJ): writes 0 to 1 and 1 to 0, pulses on a held 1 and 0, "
+          "and the enable pin's charge times VDD.")
+    print()
+    print("| corner | cell | write 0 to 1 | write 1 to 0 | held 1 | held 0 | enable pin |")
+    print("|---|---|---|---|---|---|---|")
+    for corner in spice.CORNERS:
+        for cell in ENABLES:
+            energy = measured[cell, corner]["energy_fj"]
+            print(f"| {corner} | {cell} | {energy['write_rise']:.2f} | {energy['write_fall']:.2f} "
+                  f"| {energy['same_1']:.2f} | {energy['same_0']:.2f} | {energy['enable']:.2f} |")
     print()
     print("| cell | area (um2) | from |")
     print("|---|---|---|")
     print(f"| {OWN_CELL} | {own_area:.4f} | lef/{OWN_CELL}.lef SIZE |")
     print(f"| {KIT_CELL} | {kit_areas.pop():.4f} | kit Liberty area |")
+
+    if arguments.record:
+        require_clean()
+        if head_commit() != commit:
+            raise StudyError("HEAD moved during the run; run the study again")
+        command = " ".join([COMMAND, shlex.join(arguments_given)]).strip()
+        print(f"wrote {write_record(arguments.record, command, commit, measured, references, paths)}")
+    print(f"ran in {monotonic() - began:.1f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":
