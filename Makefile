@@ -2,11 +2,11 @@ PYTHON ?= python3
 CELLS := pl_lat_1 pl_pgen_1 maj3_1 tplat_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 
-.PHONY: all views layout lef extract char liberty verilog signoff check test clean
+.PHONY: all views layout lef extract char liberty verilog datasheet signoff check test clean
 
 all: views signoff
 
-views: layout lef liberty verilog
+views: layout lef liberty verilog datasheet
 
 layout:
 	@start=$$(date +%s); \
@@ -41,6 +41,13 @@ verilog: liberty
 	@start=$$(date +%s); \
 	$(PYTHON) -m nipla.verilog --lib build/lib/nipla_typ_1p20V_25C.lib --out build/verilog $(CELLS) && \
 	printf '== stage verilog: %s s\n' $$(( $$(date +%s) - start ))
+
+# The critical charges come from a committed record of nipla.study.critical_charge.
+datasheet: liberty lef
+	@start=$$(date +%s); \
+	$(PYTHON) -m nipla.datasheet --lib build/lib/nipla_typ_1p20V_25C.lib --lef build/lef \
+	    --out build/datasheets tplat_1 && \
+	printf '== stage datasheet: %s s\n' $$(( $$(date +%s) - start ))
 
 signoff:
 	@start=$$(date +%s); \
