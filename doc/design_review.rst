@@ -102,13 +102,20 @@ it.
        Their critical charge is measured and listed in the datasheet, and the
        upset benches extend to ``tplatv_1`` and the generators when those
        cells are built.
-     - * ``pl_lat_1`` carries its own pulse inverter (LVS of ``pl_lat_1``
-         in ``signoff run``), so each copy built from it has one.
-       * pending: ``tplat_1`` from three such copies and the ``seu_mask``
-         bench (issue: maj3_1 and tplat_1: the voter and the triple-redundant
-         latch, with upset and copy benches)
-       * pending: critical charge of the common nodes, a study figure outside
-         CI (no issue yet)
+     - * ``tplat_1`` holds three copies, each with its own P inverter
+         (``pulse_ba``, ``pulse_bb``, ``pulse_bc``), held by LVS of
+         ``tplat_1`` in ``signoff run``.
+       * ``seu_mask`` (bench ``seu``, ``signoff run`` at three corners):
+         50 fC on each of the 23 nets other than D, P and the rails, for both
+         stored bits, gives ``unmasked`` 0 while the struck copy flips in 23
+         of 46 injections at typical and slow and 25 at fast.
+       * The critical charge of every node at typical, shared nodes marked,
+         is in the ``tplat_1`` datasheet (``python -m
+         nipla.study.critical_charge`` on commit 1e8e02d). A P inverter
+         output takes 18 to 23 fC to flip its own copy. Q itself crosses half
+         of VDD at 18.4 fC (bit 1) and 22.7 fC (bit 0) and then recovers.
+         ``seu_mask`` judges Q after it settles, so no spec row covers a
+         downstream latch that is open during that glitch.
        * pending: upset benches for ``tplatv_1`` and the generators, with
          those cells (no issue yet)
    * - R3
@@ -158,9 +165,15 @@ it.
      - After each write the copy holds against D opposite and a 2 fC
        disturbance and must recover to within 10 % of the rail. It then holds
        1 ms with the clock stopped. The planted cut is in the keeper.
-     - * pending: ``copy_test`` bench, and the keeper-cut fault in copy B,
-         which must fail lvs and ``copy_test`` (issue: maj3_1 and tplat_1: the
-         voter and the triple-redundant latch, with upset and copy benches)
+     - * ``copy_test`` (bench ``copies``, ``signoff run`` at three
+         corners): each copy writes both values, recovers from 2 fC within
+         10 % of the rail and holds 1 ms with the clock stopped, while the
+         other two storage nodes are held apart.
+       * Faults ``keeper_cut_lvs`` and ``keeper_cut_copy_test`` (patch
+         ``keeper_cut_b``, a break in the Activ between ``qb`` and its
+         keeper) fail lvs and ``copy_test`` in ``signoff run``. With the
+         planted cut, copy B already misses the 2 fC recovery at every
+         corner, before the 1 ms hold.
    * - R7
      - 7x7 tables, full constraint searches and one ngspice process a point
        come to about 16,000 runs for 11 cells at three corners. At 0.7 to

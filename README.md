@@ -8,6 +8,8 @@ NIPLA (Non-overlapping Interleaved Pulsed-Latch Array) is a library of triple-re
 |---|---|---|
 | `pl_lat_1` | pulsed latch, transparent while P is high | drawn, LVS and DRC clean, Liberty at three corners |
 | `pl_pgen_1` | one pulse on P for each rising edge of CLK, drives a 150 fF phase line | drawn, LVS and DRC clean, Liberty at three corners, pulse bench |
+| `maj3_1` | majority voter, X = AB + BC + CA | drawn, LVS and DRC clean, Liberty at three corners |
+| `tplat_1` | three pulsed-latch copies and a voter, one chain bit | drawn, LVS and DRC clean, Liberty at three corners, upset and copy benches, datasheet |
 
 The other cells of the library are listed in `signoff/pending` until they are drawn.
 
@@ -41,7 +43,7 @@ Python packages are pinned in `pyproject.toml` and installed by `.ci/run` into `
 | `nipla/` | Python package: template, layout generators, LEF writer, characterisation, Liberty and Verilog writers, studies |
 | `cells/` | hand-written CDL schematics |
 | `lef/`, `lib/`, `verilog/` | committed views, rebuilt by `make` and compared by `signoff` |
-| `benches/` | SPICE decks of the project's own benches |
+| `benches/` | the project's own benches (SPICE decks and Python commands) |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `doc/` | design review, layout notes, pulse width note, characterisation note |
+| `doc/` | design review, layout notes, pulse width note, characterisation note, comparison with the kit cells, datasheets |
 | `tests/` | pytest, `cases/` for own inputs, `faults/` for planted test bugs |
