@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -117,17 +116,8 @@ def failed(results):
 
 def main():
     try:
-        environment = {key: os.environ[f"SIGNOFF_{key.upper()}"]
-                       for key in ("vdd", "header", "netlist", "dir")}
-    except KeyError as missing:
-        print(f"copies: {missing.args[0]} is not set", file=sys.stderr)
-        return 1
-    try:
-        vdd = float(environment["vdd"])
-        header = Path(environment["header"])
-        if not header.is_file():
-            raise BenchError(f"{header}: no such header")
-        results = run(f".include {header.resolve()}", environment["netlist"], vdd, environment["dir"])
+        vdd, include, netlist, folder = seu.signoff_environment()
+        results = run(include, netlist, vdd, folder)
     except (BenchError, spice.SpiceError, ValueError) as problem:
         print(f"copies: {problem}", file=sys.stderr)
         return 1

@@ -315,19 +315,22 @@ def tally(results):
     return unmasked, flipped, injections
 
 
+def signoff_environment():
+    """Supply, model include, netlist and run folder that signoff hands a command bench."""
+    try:
+        values = {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("vdd", "header", "netlist", "dir")}
+    except KeyError as missing:
+        raise BenchError(f"{missing.args[0]} is not set") from None
+    header = Path(values["header"])
+    if not header.is_file():
+        raise BenchError(f"{header}: no such header")
+    return float(values["vdd"]), f".include {header.resolve()}", values["netlist"], values["dir"]
+
+
 def main():
     try:
-        environment = {key: os.environ[f"SIGNOFF_{key.upper()}"]
-                       for key in ("vdd", "header", "netlist", "dir")}
-    except KeyError as missing:
-        print(f"seu: {missing.args[0]} is not set", file=sys.stderr)
-        return 1
-    try:
-        vdd = float(environment["vdd"])
-        header = Path(environment["header"])
-        if not header.is_file():
-            raise BenchError(f"{header}: no such header")
-        results = campaign(f".include {header.resolve()}", environment["netlist"], vdd, environment["dir"])
+        vdd, include, netlist, folder = signoff_environment()
+        results = campaign(include, netlist, vdd, folder)
     except (BenchError, spice.SpiceError, ValueError) as problem:
         print(f"seu: {problem}", file=sys.stderr)
         return 1
