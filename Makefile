@@ -1,14 +1,27 @@
-PYTHON ?= python3
+VENV := .venv
+BASE_PYTHON ?= $(shell command -v python3.11 || command -v python3)
+PYTHON ?= $(VENV)/bin/python
+ifeq ($(PYTHON),$(VENV)/bin/python)
+PYTHON_READY := $(VENV)/.installed
+endif
 CELLS := pl_lat_1 pl_pgen_1 maj3_1 tplat_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 
-.PHONY: all views layout lef extract char liberty verilog datasheet signoff check test clean
+.PHONY: all venv views layout lef extract char liberty verilog datasheet signoff check test clean
 
 all: views signoff
 
 views: layout lef liberty verilog datasheet
 
-layout:
+# The environment is made once, when it is missing; delete .venv to remake it.
+venv: $(VENV)/.installed
+
+$(VENV)/.installed:
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+layout: $(PYTHON_READY)
 	@start=$$(date +%s); \
 	$(PYTHON) -m nipla.layout $(CELLS) && \
 	printf '== stage layout: %s s\n' $$(( $$(date +%s) - start ))
@@ -23,7 +36,7 @@ extract: layout
 	signoff extract signoff/nipla.toml $(CELLS) && \
 	printf '== stage extract: %s s\n' $$(( $$(date +%s) - start ))
 
-char: extract lef
+char: extract lef $(PYTHON_READY)
 	@start=$$(date +%s); \
 	rm -rf build/char && \
 	$(PYTHON) -m nipla.char $(CELLS) && \
@@ -55,7 +68,7 @@ signoff:
 	printf '== stage signoff: %s s\n' $$(( $$(date +%s) - start )); \
 	exit $$status
 
-test:
+test: $(PYTHON_READY)
 	@start=$$(date +%s); \
 	$(PYTHON) -m pytest -q; status=$$?; \
 	printf '== stage pytest: %s s\n' $$(( $$(date +%s) - start )); \

@@ -120,18 +120,29 @@ reach P on the U and route past the cell elsewhere.
 pl_pgen_1
 ---------
 
-``pl_pgen_1`` is 46 sites (22.08 um) wide. A chain of seven inverters delays
-CLK, a NAND of CLK and the chain output forms the pulse, and an output stage of
-three inverters with 2, 5 and 16 fingers drives P. Blocks are split by the
-0.51 um break.
+``pl_pgen_1`` is 58 sites (27.84 um) wide. From left to right it holds the
+input inverter, whose gate pad is the CLK pin, a three-finger buffer that
+makes ``clk_buf`` from ``clk_b``, a chain of five inverters, a three-finger
+buffer that makes ``late_b``, the pulse NAND and the 20-finger output
+inverter. Blocks are split by the 0.51 um break.
 
-* Each chain output is carried across the middle band by the poly of the next
-  gate, with pads at A and B. No strap crosses the band in the chain, and CLK
-  runs on level M from the pad of the first gate, which is the CLK pin, along
-  the chain to the NAND.
-* The fingers of each output inverter are joined by poly bars at A and B, and
-  its outputs by Metal1 lines at A and B.
-* The 16-finger stage uses straight straps, and its Metal1 line at level A is
+* ``clk_b`` leaves the input inverter on a straight strap. It reaches the
+  clock buffer through the gate poly at levels A and B, and the first chain
+  stage on a Metal1 line at level M that passes over the clock buffer. The
+  buffer's outputs therefore end at A and B, and its nMOS and pMOS outputs
+  meet on a Metal2 column at its last output.
+* Each chain output crosses the middle band through the poly of the next
+  gate, with pads at A and B, as in the earlier generator.
+* ``clk_buf`` runs on Metal2 at y = 2.45 from the clock buffer to the NAND,
+  and drops onto its clock gates, which are joined at level B. ``late_b``
+  reaches the late gates on level A.
+* The NAND holds three units. In each unit the nMOS row runs VSS, late,
+  middle, clock, out, clock, middle, late and VSS, so it holds two series
+  pairs, and the pMOS row puts all four gates in parallel between VDD and
+  the output. The output columns of both rows are joined on Metal2 at
+  y = 0.90 and 2.90, and a Metal2 bar at level A takes ``pulse_b`` to the
+  gate pad of the output inverter.
+* The output inverter uses straight straps, and its Metal1 line at level A is
   the P pin.
 
 maj3_1
@@ -238,9 +249,9 @@ given for comparison.
      - 5.28
      - 19.958
    * - ``pl_pgen_1``
-     - 46
-     - 22.08
-     - 83.462
+     - 58
+     - 27.84
+     - 105.235
    * - ``maj3_1``
      - 9
      - 4.32

@@ -30,7 +30,7 @@ def main(argv=None):
     parser.add_argument("--work", default="build/char/runs")
     parser.add_argument("--lef", default="build/lef")
     parser.add_argument("--extracted", default="build/extracted")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     arguments = parser.parse_args(argv)
     for cell in arguments.cells:
         if cell not in KINDS:
