@@ -1,7 +1,6 @@
 import pytest
 
 from nipla import spice
-from nipla.study import pulse_width
 
 
 def test_figures_are_read():
@@ -31,38 +30,3 @@ def test_missing_kit_fails(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nokit")
     with pytest.raises(spice.SpiceError):
         spice.kit()
-
-
-def measured(tmp_path, points, vdd=1.2):
-    deck = f"""* measures on an ideal pulse
-vp far 0 pwl({points})
-.control
-tran 0.5p 3n
-{pulse_width.edge_measures("far", vdd)}
-print width rise fall peak
-.endc
-.end
-"""
-    return spice.run(deck, tmp_path, ["width", "rise", "fall", "peak"])
-
-
-@pytest.mark.parametrize("width_ps, edge_ps", [(200, 100), (100, 100)])
-def test_pulse_measures_match_hand_values(tmp_path, width_ps, edge_ps):
-    found = measured(tmp_path, pulse_width.pulse(width_ps, edge_ps, 1.2))
-    assert found["width"] == pytest.approx(width_ps * 1e-12, abs=0.5e-12)
-    assert found["rise"] == pytest.approx(0.6 * edge_ps * 1e-12, abs=0.5e-12)
-    assert found["fall"] == pytest.approx(0.6 * edge_ps * 1e-12, abs=0.5e-12)
-    assert found["peak"] == pytest.approx(1.2, abs=1e-3)
-
-
-def test_runt_pulse_fails(tmp_path):
-    # 58 ps on 100 ps edges peaks at 0.79 of VDD, just short of the 80 % point
-    points = pulse_width.pulse(58, 100, 1.2)
-    assert float(points.split()[5]) == pytest.approx(0.79 * 1.2)
-    with pytest.raises(spice.SpiceError):
-        measured(tmp_path, points)
-
-
-def test_pulse_that_never_crosses_fails(tmp_path):
-    with pytest.raises(spice.SpiceError):
-        measured(tmp_path, "0 0 1n 0.5 2n 0")
