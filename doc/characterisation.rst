@@ -186,25 +186,27 @@ and P, rise / fall.
      - 7.2
      - 11.1
    * - ``pl_pgen_1`` CLK to P rise / fall (ps)
-     - 203 / 429
-     - 315 / 685
-     - 140 / 283
+     - 241 / 429
+     - 379 / 684
+     - 167 / 283
    * - ``pl_pgen_1`` CLK capacitance (fF)
-     - 6.8
-     - 6.7
-     - 6.9
+     - 2.0
+     - 1.9
+     - 2.0
    * - ``pl_pgen_1`` internal energy of one pulse (fJ)
-     - 159
-     - 127
-     - 197
+     - 191
+     - 153
+     - 236
 
-The ``pulse`` bench in ``signoff run signoff/nipla.toml`` on the same commit
-gave a margin of 124, 218 and 70 ps over the least write pulse at typ, slow
-and fast. The far-end width (226, 370 and 142 ps) is 23 to 28 % wider than the
-schematic figures in the pulse width note. The extracted netlist adds wiring
-capacitance to every node of the delay chain, part of it to CLK, which runs
-beside the chain. No committed run yet splits the difference between that
-wiring and the latch loads.
+The ``pl_pgen_1`` rows are those of the redesigned generator (pulse width
+note), from ``make views`` on commit 50c8728. Its input is now one small
+inverter, so CLK presents a third of its earlier capacitance.
+
+The ``pulse`` bench, run with ``signoff sim signoff/nipla.toml pulse`` on the
+same commit, gave a margin of 85, 149 and 42 ps over the least write pulse of
+``pl_lat_1`` at typ, slow and fast, for far-end widths of 187, 305 and 114 ps.
+The earlier generator, on commit 65daa7d, gave 124, 218 and 70 ps for widths
+of 226, 370 and 142 ps.
 
 Against the kit latch
 ---------------------

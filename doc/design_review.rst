@@ -230,6 +230,41 @@ it.
        * pending: comparison with supply-current integration in the study,
          outside CI (no issue yet)
 
+Found while building
+--------------------
+
+Cases found by our own runs after the reviews, in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The phase pulse of the first ``pl_pgen_1`` was too wide for the paper's
+       timing rule at the slow corner. On its extracted netlist it was 370 ps
+       at the far latch of a phase line with 11 ``tplat_1``, against a top of
+       500 - (t_CQ + t_hold) = 328 ps, so the rule held only up to 461 MHz.
+       The pulse was formed ahead of a three-stage taper, and a shorter chain
+       gave a runt at the fast corner.
+     - high
+     - The pulse is formed by a NAND of two equal buffers, one on CLK and one
+       on the delayed copy, that drives the output inverter directly, and the
+       chain is five stages long. The far pulse is 303 ps at the slow corner
+       and 110 ps at the fast corner.
+     - * ``python -m nipla.study.pulse_budget`` on commit 29a2aa3 (pulse
+         width note, section Results): every corner inside the window, 25 ps
+         under the paper's top at the slow corner (526 MHz) and 22 ps over the
+         least write pulse at the fast corner, where the pulse peaks at 0.89
+         of VDD.
+       * pending: ``timing_rule`` on the chain, with the checker (issue: The
+         chain at every corner: chain_shift, the timing rule and the chain
+         faults)
+
 Where the brief does not hold
 -----------------------------
 

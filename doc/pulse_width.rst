@@ -1,98 +1,207 @@
 Pulse width of pl_pgen_1
 ========================
 
-``pl_pgen_1`` makes one pulse on P for each rising edge of CLK. A chain of
-seven inverters delays and inverts CLK, a NAND of CLK and that late copy is low
-from the rising edge of CLK until the late copy falls, and three inverters
-with 2, 5 and 16 fingers turn it into a positive pulse on the phase line. The
+``pl_pgen_1`` makes one pulse on P for each rising edge of CLK. An input
+inverter makes ``clk_b``. One three-finger buffer turns it back into
+``clk_buf``, and a chain of five inverters followed by a second three-finger
+buffer makes ``late_b``, the inverted copy of CLK delayed by the chain. A NAND
+of ``clk_buf`` and ``late_b`` is low from the rising edge of ``clk_buf`` until
+``late_b`` falls, and it drives the 20-finger output inverter directly. The
 chain sets the width.
 
-The width must write the farthest latch on a loaded phase line at the slow
-corner, so we size it there and check the other corners.
+The pulse is formed one stage before the phase line. In the earlier generator
+it was formed ahead of a taper of 2, 5 and 16 fingers and shrank at every
+stage of it, so a short pulse became a runt at the fast corner. Both inputs of
+the NAND now pass through the same kind of buffer with the same load, and only
+the output inverter lies between the NAND and the line.
+
+The width must write the farthest latch on a loaded phase line and must leave
+room for the timing rule of the reference paper at the slow corner, so we set
+it from both and check the other corners.
 
 Phase line model
 ----------------
 
-The generator drives a pi model of 250 um of Metal2 with 33 ``pl_lat_1`` P
-inputs at its far end, which is the load of 11 ``tplat_1`` on one phase:
+The generator drives a pi model of 250 um of Metal2 with the P inputs of 11
+``tplat_1`` at its far end, the load of one phase of the 32-bit chain:
 
 * 129 ohm, for 1250 squares of 0.20 um Metal2 at 0.103 ohm per square, the
   high-corner sheet resistance of the kit's Magic extraction rules
 * 42 fF, at 0.169 fF/um, the Metal2 capacitance that the ORFS platform of the
   kit uses, split into 21 fF at each end
+* about 151 fF of P pins (13.7 fF for each ``tplat_1`` in its Liberty at
+  typ_1p20V_25C)
 
-The least write pulse of a latch is found on one ``pl_lat_1`` whose D comes
-from ``sg13g2_inv_1``. P is a pulse with the far end's slower edge, stretched
-from 20-80 % to a full swing. It is bisected to 2 ps, and a pulse narrower
-than its edge keeps the slope and peaks below the rail.
+CLK comes from an ideal source through two ``sg13g2_inv_1``, so that it has
+the slew of a gate output. Every netlist is the one that ``signoff extract``
+writes.
+
+Timing rule
+-----------
+
+The rule of the reference paper is t_CQ + t_hold <= Delta <= T_clk/k - Tp.
+Delta is the gap from the end of one phase pulse to the start of the next,
+t_CQ the P-to-Q delay of the launching ``tplat_1`` and t_hold the hold of D
+after P falls. Tp therefore lies in a window, from the least write pulse of
+the far ``tplat_1`` up to T_clk/k - (t_CQ + t_hold). The exact race bound,
+Delta >= t_hold - t_CQ(min), gives a second top,
+T_clk/k - (t_hold - t_CQ(min)). At 500 MHz with k = 4, T_clk/k is 500 ps.
+
+``python -m nipla.study.pulse_budget`` measures every term at each corner:
+
+* Tp is the width at 50 % of the far node.
+* The least write pulse is bisected on one ``tplat_1`` whose D comes from
+  ``sg13g2_inv_1``. P has the far end's measured rise and fall, each
+  stretched from 20-80 % to a full ramp. Both levels are written over the
+  opposite one, and the larger width is kept. ``pl_lat_1`` is measured the
+  same way for reference.
+* t_CQ runs from P rising to Q at 50 %, with the far end's pulse on P. Q
+  drives the D input of a second ``tplat_1`` here and in every other trial.
+  The slower Q edge enters the paper's bound and the faster one the exact
+  bound.
+* t_hold is the least lag of D behind the 50 % point of P's fall at which Q
+  keeps its old level, judged as in the characterisation note. D is a
+  straight ramp with the 20-80 % slew of the launching Q, and the larger of
+  the two D edges is kept.
+
+A write counts only when all three storage nodes (``qa``, ``qb`` and ``qc``)
+have taken the new level, and a hold only when all three have kept the old
+one, because the voter hides a single copy that missed.
+
+Every search is a bisection that stops at 2 ps. The study fails when a margin
+is negative, when the far pulse stays below 80 % of VDD (a runt), or when the
+extracted width and the width on the schematics differ by more than a factor
+of 1.3. The internal step is capped at 5 ps, and a run at typical with a cap
+of 2 ps moved no figure by more than 1 ps.
 
 Results
 -------
 
-``python -m nipla.study.pulse_width`` on commit 061322b, on the hand-written
-schematics (no parasitics):
+``python -m nipla.study.pulse_budget --jobs 4 --record doc/pulse_budget.json``
+on commit 29a2aa3, which wrote ``doc/pulse_budget.json``:
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 11 14 10 10 12 8
+   :widths: 40 20 20 20
 
-   * - Corner
-     - Width at far latch (ps)
-     - CLK to P (ps)
-     - Rise / fall 20-80 % (ps)
-     - Chain stage (ps)
-     - Three stages (ps)
-     - Least write 0 / 1 (ps)
-     - Margin (ps)
-   * - typ_1p20V_25C
-     - 181
-     - 204
-     - 63 / 52
-     - 29
-     - 87
-     - 80 / 94
-     - 88
-   * - slow_1p08V_125C
-     - 290
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - fast_1p32V_m40C
+   * - Width at the far latch (ps)
+     - 184
+     - 303
+     - 110
+   * - CLK to far P (ps)
+     - 246
+     - 393
+     - 167
+   * - Far rise / fall, 20-80 % (ps)
+     - 85 / 67
+     - 113 / 91
+     - 70 / 65
+   * - Peak (share of VDD)
+     - 0.97
+     - 1.01
+     - 0.89
+   * - ``tplat_1`` least write 0 / 1 (ps)
+     - 118 / 116
+     - 184 / 173
+     - 80 / 88
+   * - ``pl_lat_1`` least write 0 / 1 (ps)
+     - 97 / 107
+     - 150 / 161
+     - 68 / 80
+   * - t_CQ, Q rise / fall (ps)
+     - 171 / 191
+     - 269 / 305
+     - 124 / 129
+   * - t_hold, D rise / fall (ps)
+     - -119 / -80
+     - -182 / -133
+     - -92 / -51
+   * - Window for Tp, paper's bound (ps)
+     - 118 to 389
+     - 184 to 327
+     - 88 to 422
+   * - Margin over the least write pulse (ps)
+     - 66
+     - 119
+     - 22
+   * - Margin under the paper's top (ps)
+     - 205
+     - 25
      - 312
-     - 82 / 74
-     - 47
-     - 140
-     - 119 / 136
-     - 154
-   * - fast_1p32V_m40C
-     - 115
-     - 144
-     - 51 / 46
-     - 19
-     - 57
-     - 55 / 67
-     - 48
+   * - Highest clock by the paper's rule (MHz)
+     - 849
+     - 526
+     - 1329
 
-The margin is the width at the far latch less the larger least write pulse.
-No second pulse appears on the falling edge of CLK at any corner.
+The width lies inside the window at every corner. The least margins are
+22 ps over the write pulse at the fast corner and 25 ps under the paper's top
+at the slow corner, where the rule holds up to 526 MHz. At the fast corner the
+far pulse peaks at 0.89 of VDD, above the 80 % that the study requires of a
+full pulse but short of the rail.
 
-Why seven stages
-----------------
+t_hold is negative at every corner. A copy needs about as long to take a new
+value as its least write pulse, so a D edge that reaches the pass gate later
+than that before P closes is not taken. For the same reason t_hold - t_CQ(min)
+is about -400 ps at the slow corner, and the exact top (751, 902 and 675 ps)
+lies above T_clk/k at every corner. The phases never overlap (Delta >= 0), so
+for the chain the exact top is T_clk/k itself, 500 ps, which every corner
+meets.
 
-The reference paper sets the width to three inverter delays (section IV,
-its table of settings). A stage of our chain takes 47 ps at the slow
-corner, so that rule gives 140 ps. The far latch needs 136 ps there, and the
-gate and the output stage shorten a pulse on its way to the line, so a
-three-delay pulse would leave no margin.
+As a second simulation of the width, the study runs the same line and loads
+at typical on the hand-written schematics of ``pl_pgen_1`` and ``tplat_1``
+and the kit's own ``sg13g2_inv_1`` netlist. That gives 181 ps against 184 ps
+extracted.
 
-The fast corner sets the length. With a five-stage chain
-(``python -m nipla.study.pulse_width --stages 5`` on the same commit) the far
-pulse is 184 ps at the slow corner and 113 ps at typical, but 66 ps at the fast
-corner, where it peaks at 0.79 of VDD. The run stops there, because the pulse
-never reaches its 80 % point, and 66 ps is already short of the 67 ps that the
-latch needs. With seven stages every corner keeps at least 48 ps, and the
-pulse at the slow corner is about six chain delays wide.
+A corner takes 148 to 165 s on one core. The three corners and the schematic
+run took 165 s with ``--jobs 4``.
 
-The width also enters the timing rule of the reference paper, which limits the
-phase spacing to T_clk/k - Tp. At 500 MHz with k = 4 that leaves 210 ps at the
-slow corner. The rule is checked on measured values when the chain is built.
+Earlier generator
+-----------------
 
-These figures come from schematics. The signed-off margin, ``pgen_margin``,
-is taken on the extracted phase net with 11 ``tplat_1``. The second review
-(case C2 in the design review) found that ``tplatv_1`` may need a longer pulse.
+The earlier ``pl_pgen_1`` delayed CLK through seven inverters, formed the
+pulse in a NAND of one finger and drove the line through three inverters of
+2, 5 and 16 fingers. The same study on its netlists (``--extracted`` and
+``--cells`` pointing at the netlists and schematics of commit 0581154, run on
+commit 29a2aa3) gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - fast_1p32V_m40C
+   * - Width at the far latch (ps)
+     - 223
+     - 370
+     - 138
+   * - Margin over the least write pulse (ps)
+     - 103
+     - 186
+     - 49
+   * - Margin under the paper's top (ps)
+     - 167
+     - -42
+     - 284
+   * - Highest clock by the paper's rule (MHz)
+     - 752
+     - 461
+     - 1158
+
+It missed the paper's rule at the slow corner by 42 ps. On its schematics the
+width at typical was 178 ps against 223 ps extracted. A shorter chain could
+not help it: five stages gave 66 ps at the fast corner on the schematics,
+where the pulse peaked at 0.79 of VDD and stayed below the write pulse of the
+far latch (``python -m nipla.study.pulse_width --stages 5`` on commit
+061322b, a study that was removed with the earlier generator).
+
+The redesign narrows the pulse by 17 to 20 % at every corner, about the same
+share, because the chain still sets it. The ratio of the slow to the fast
+width stays near 2.7, so a pulse that is full at the fast corner and inside
+the window at the slow corner leaves little room at either end. The design
+review lists this case.
