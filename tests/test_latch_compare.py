@@ -10,6 +10,7 @@ from nipla import spice
 from nipla.char import measure
 from nipla.char.bench import RAMP, Probe
 from nipla.study import latch_compare
+from nipla.study import record as study_record
 from nipla.study.latch_compare import StudyError, bilinear, kit_reference, ratio
 
 TYPICAL = "typ_1p20V_25C"
@@ -269,7 +270,7 @@ def test_missing_record_fails(tmp_path):
 
 def test_record_is_refused_on_a_dirty_tree(tmp_path, monkeypatch):
     ran = []
-    monkeypatch.setattr(latch_compare, "git", lambda root, *arguments: " M nipla/spice.py\n")
+    monkeypatch.setattr(study_record, "git", lambda root, *arguments, error: " M nipla/spice.py\n")
     monkeypatch.setattr(latch_compare, "simulate", lambda *arguments: ran.append(arguments))
     with pytest.raises(StudyError, match="uncommitted"):
         latch_compare.main(["--out", str(tmp_path / "runs"), "--record", str(tmp_path / "record.json")])

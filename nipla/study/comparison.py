@@ -8,8 +8,9 @@ from pathlib import Path
 
 from nipla import spice
 from nipla.char.latch import SETTLE
-from nipla.study.latch_compare import (ENABLES, KIT_CELL, OWN_CELL, ROOT, StudyError, git, head_commit,
+from nipla.study.latch_compare import (ENABLES, KIT_CELL, OWN_CELL, ROOT, StudyError, head_commit,
                                        read_record, require_clean)
+from nipla.study import record as study_record
 
 COMMAND = "python -m nipla.study.comparison"
 KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
@@ -108,7 +109,8 @@ def areas(lef_folder, kit_lef):
 
 def require_fresh(record, root=ROOT):
     """Refuse a record made before a change to the code or cell that it measured."""
-    changed = git(root, "diff", "--name-only", record["commit"], "HEAD", "--", *LATCH_INPUTS).split()
+    changed = study_record.git(root, "diff", "--name-only", record["commit"], "HEAD", "--", *LATCH_INPUTS,
+                               error=StudyError).split()
     if changed:
         raise StudyError(f"the record of commit {record['commit'][:7]} is stale: {', '.join(changed[:5])} "
                          "changed since; run python -m nipla.study.latch_compare --record again")

@@ -4,13 +4,13 @@ import hashlib
 import importlib.util
 import itertools
 import json
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from nipla import spice
+from nipla.study import record as study_record
 
 ROOT = Path(__file__).resolve().parents[2]
 CORNER = "typ_1p20V_25C"
@@ -115,19 +115,12 @@ def measure(netlist, folder, vdd, header):
 # RECORD
 
 def git(*arguments):
-    try:
-        done = subprocess.run(["git", "-C", str(ROOT), *arguments], capture_output=True, text=True, timeout=60)
-    except (FileNotFoundError, subprocess.TimeoutExpired) as problem:
-        raise StudyError(f"git {arguments[0]}: {problem}") from None
-    if done.returncode != 0:
-        raise StudyError(f"git {' '.join(arguments)} exited with {done.returncode}: {done.stderr.strip()}")
-    return done.stdout
+    return study_record.git(ROOT, *arguments, error=StudyError)
 
 
 def provenance():
     """HEAD and the inputs that differ from it, untracked files included."""
-    changed = git("status", "--porcelain", "--untracked-files=all", "--", *INPUTS).splitlines()
-    return git("rev-parse", "--verify", "HEAD").strip(), sorted(line[3:] for line in changed)
+    return study_record.head(ROOT, StudyError), study_record.changed(ROOT, INPUTS, StudyError)
 
 
 def record(rows, command, netlist, digest, seconds, seu, start):

@@ -1,8 +1,6 @@
 import argparse
 import concurrent.futures
-import hashlib
 import json
-import math
 import os
 import re
 import shlex
@@ -18,6 +16,7 @@ from nipla import lef, spice
 from nipla.char import measure
 from nipla.char.bench import EXTRACTED, RAMP, Deck, Ramp, netlist
 from nipla.char.latch import SETTLE, pin_charge, ports, supply_energy
+from nipla.study import record as study_record
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/nipla.toml"
@@ -255,43 +254,20 @@ def kit_reference(library, cell, enable, slew, load, where="Liberty"):
 
 # PROVENANCE
 
-def git(root, *arguments):
-    try:
-        done = subprocess.run(["git", "-C", str(root), *arguments], capture_output=True, text=True, timeout=60)
-    except FileNotFoundError:
-        raise StudyError("git is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise StudyError(f"git {arguments[0]} ran past a minute") from None
-    if done.returncode != 0:
-        raise StudyError(f"git {' '.join(arguments)} exited with {done.returncode}: {done.stderr.strip()}")
-    return done.stdout
-
-
 def head_commit(root=ROOT):
-    commit = git(root, "rev-parse", "--verify", "HEAD").strip()
-    if not re.fullmatch(r"[0-9a-f]{40}", commit):
-        raise StudyError(f"git rev-parse HEAD gave '{commit}'")
-    return commit
+    return study_record.head(root, StudyError)
 
 
 def require_clean(root=ROOT, folders=FED):
     """Refuse when the folders that feed a figure differ from HEAD, untracked files included."""
-    changed = git(root, "status", "--porcelain", "--untracked-files=all", "--", *folders).splitlines()
+    changed = study_record.changed(root, folders, StudyError)
     if changed:
-        shown = ", ".join(line[3:] for line in changed[:5]) + (", ..." if len(changed) > 5 else "")
+        shown = ", ".join(changed[:5]) + (", ..." if len(changed) > 5 else "")
         raise StudyError(f"uncommitted changes in {' '.join(folders)} ({shown}); "
                          "commit them first, so that the cited commit is the one that ran")
 
 
-def digest(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
-
-
 # RECORD
-
-def is_number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
 
 def read_record(path):
     """The record of a study run, with every field that a figure uses checked."""
@@ -303,19 +279,8 @@ def read_record(path):
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise StudyError(f"{path}: unreadable record ({error})") from None
 
-    def field(parent, key, where):
-        if not isinstance(parent, dict) or key not in parent:
-            raise StudyError(f"{path}: no {where}")
-        return parent[key]
-
-    def numbers(parent, key, keys, where):
-        values = field(parent, key, where)
-        if not isinstance(values, dict) or set(values) != set(keys):
-            raise StudyError(f"{path}: {where} must hold exactly {', '.join(keys)}")
-        for name in keys:
-            if not is_number(values[name]):
-                raise StudyError(f"{path}: {where} {name} is not a number")
-        return values
+    fields = study_record.Fields(path, StudyError)
+    field, numbers = fields.field, fields.numbers
 
     command = field(record, "command", "command")
     if not isinstance(command, str) or not command.startswith(COMMAND):
@@ -324,7 +289,7 @@ def read_record(path):
     if not isinstance(commit, str) or not re.fullmatch(r"[0-9a-f]{40}", commit):
         raise StudyError(f"{path}: commit is not a 40-digit hash")
     for key in ("slew_ns", "load_pf"):
-        if not is_number(field(record, key, key)) or record[key] <= 0:
+        if not study_record.is_number(field(record, key, key)) or record[key] <= 0:
             raise StudyError(f"{path}: {key} is not a positive number")
     corners = field(record, "corners", "corners")
     if not isinstance(corners, dict) or list(corners) != list(spice.CORNERS):
@@ -349,7 +314,7 @@ def write_record(path, command, commit, measured, references, netlists):
         "commit": commit,
         "slew_ns": SLEW,
         "load_pf": LOAD,
-        "netlists": {cell: {"path": os.path.relpath(netlist_path, ROOT), "sha256": digest(netlist_path)}
+        "netlists": {cell: {"path": os.path.relpath(netlist_path, ROOT), "sha256": study_record.digest(netlist_path)}
                      for cell, netlist_path in netlists.items()},
         "corners": corners,
     }

@@ -1,6 +1,5 @@
 import argparse
 import concurrent.futures
-import hashlib
 import json
 import math
 import os
@@ -17,6 +16,7 @@ from nipla.char import measure
 from nipla.char.bench import EXTRACTED, RAMP, Ramp, netlist
 from nipla.char.latch import GLITCH, READ_SETTLE, ports, storage_nodes
 from nipla.char.search import SearchError, grid_search
+from nipla.study import record as study_record
 
 ROOT = Path(__file__).resolve().parents[2]
 COMMAND = "python -m nipla.study.pulse_budget"
@@ -464,36 +464,12 @@ def extract(cell):
         raise BudgetError(f"signoff extract {cell} exited with {done.returncode}: {' | '.join(last)}")
 
 
-def git(*arguments):
-    try:
-        done = subprocess.run(["git", "-C", str(ROOT), *arguments], capture_output=True, text=True, timeout=60)
-    except FileNotFoundError:
-        raise BudgetError("git is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BudgetError(f"git {arguments[0]} ran past a minute") from None
-    if done.returncode != 0:
-        raise BudgetError(f"git {' '.join(arguments)} exited with {done.returncode}: {done.stderr.strip()}")
-    return done.stdout
-
-
 def provenance():
     """HEAD and the files under the folders that feed the figures that differ from it."""
-    commit = git("rev-parse", "--verify", "HEAD").strip()
-    if not re.fullmatch(r"[0-9a-f]{40}", commit):
-        raise BudgetError(f"git rev-parse HEAD gave '{commit}'")
-    changed = git("status", "--porcelain", "--untracked-files=all", "--", *FED).splitlines()
-    return commit, sorted(line[3:] for line in changed)
-
-
-def digest(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    return study_record.head(ROOT, BudgetError), study_record.changed(ROOT, FED, BudgetError)
 
 
 # RECORD
-
-def is_number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
 
 def read_record(path):
     """The record of a study run, with every field that the table and the verdict use checked."""
@@ -505,19 +481,8 @@ def read_record(path):
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise BudgetError(f"{path}: unreadable record ({error})") from None
 
-    def field(parent, key, where):
-        if not isinstance(parent, dict) or key not in parent:
-            raise BudgetError(f"{path}: no {where}")
-        return parent[key]
-
-    def numbers(parent, key, names, where):
-        values = field(parent, key, where)
-        if not isinstance(values, dict) or set(values) != set(names):
-            raise BudgetError(f"{path}: {where} must hold exactly {', '.join(names)}")
-        for name in names:
-            if not is_number(values[name]):
-                raise BudgetError(f"{path}: {where} {name} is not a number")
-        return values
+    fields = study_record.Fields(path, BudgetError)
+    field, numbers = fields.field, fields.numbers
 
     command = field(record, "command", "command")
     if not isinstance(command, str) or not command.startswith(COMMAND):
@@ -528,7 +493,7 @@ def read_record(path):
     if not isinstance(field(record, "uncommitted", "uncommitted"), list):
         raise BudgetError(f"{path}: uncommitted is not a list")
     for key in ("frequency_mhz", "phases", "max_step_ps"):
-        if not is_number(field(record, key, key)) or record[key] <= 0:
+        if not study_record.is_number(field(record, key, key)) or record[key] <= 0:
             raise BudgetError(f"{path}: {key} is not a positive number")
     corners = field(record, "corners", "corners")
     if not isinstance(corners, dict) or list(corners) != list(spice.CORNERS):
@@ -541,9 +506,9 @@ def read_record(path):
         if not line["runt"]:
             names += ("width_ps", "delay_ps", "rise_ps", "fall_ps", "clock_rise_ps")
         for name in names:
-            if not is_number(field(line, name, f"{corner} line {name}")):
+            if not study_record.is_number(field(line, name, f"{corner} line {name}")):
                 raise BudgetError(f"{path}: {corner} line {name} is not a number")
-        if not is_number(field(figures, "seconds", f"{corner} seconds")):
+        if not study_record.is_number(field(figures, "seconds", f"{corner} seconds")):
             raise BudgetError(f"{path}: {corner} seconds is not a number")
         if line["runt"]:
             continue
@@ -556,13 +521,13 @@ def read_record(path):
         numbers(plan, "window_ps", ("low", "paper", "exact"), f"{corner} window_ps")
         numbers(plan, "margin_ps", MARGINS, f"{corner} margin_ps")
         for key in ("slot_ps", "t_cq_ps", "t_cq_min_ps", "t_hold_ps", "paper_fmax_mhz"):
-            if not is_number(field(plan, key, f"{corner} budget {key}")):
+            if not study_record.is_number(field(plan, key, f"{corner} budget {key}")):
                 raise BudgetError(f"{path}: {corner} budget {key} is not a number")
     cross = field(record, "cross_check", "cross_check")
     if field(cross, "corner", "cross_check corner") not in spice.CORNERS:
         raise BudgetError(f"{path}: cross_check corner is not a corner")
     for key in ("extracted_width_ps", "schematic_width_ps", "ratio"):
-        if not is_number(field(cross, key, f"cross_check {key}")):
+        if not study_record.is_number(field(cross, key, f"cross_check {key}")):
             raise BudgetError(f"{path}: cross_check {key} is not a number")
     failures = field(record, "failures", "failures")
     if not isinstance(failures, list) or not all(isinstance(line, str) for line in failures):
@@ -590,7 +555,7 @@ def write_record(path, command, commit, uncommitted, corners, cross, netlists, f
         "frequency_mhz": FREQUENCY_MHZ,
         "phases": PHASES,
         "max_step_ps": max_step * 1e3,
-        "netlists": {cell: {"sha256": digest(netlist_path)} for cell, netlist_path in netlists.items()},
+        "netlists": {cell: {"sha256": study_record.digest(netlist_path)} for cell, netlist_path in netlists.items()},
         "corners": {corner: corners[corner] for corner in spice.CORNERS},
         "worst": worst_corners(corners),
         "cross_check": cross,
