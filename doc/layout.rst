@@ -165,6 +165,12 @@ VDD and p2 and p1.
   A Metal2 bar at level M takes it to the gate pad of the output inverter,
   which stands 0.315 um from its supply column so that its pad clears the
   last pad of the mirror gate.
+* A router cannot land a via on the A or B line, because the other line lies
+  0.18 um away. So each input also reaches a Metal2 bar over a Metal2 track,
+  which is part of its pin: A through a via on the pad of its first gate, B
+  through a Metal1 rise from the pad of its second gate into the pMOS band,
+  and C through the via at the foot of its drop. The joins of n2 sit at
+  y = 0.96 to clear the bar of C.
 
 tplat_1
 -------

@@ -11,8 +11,8 @@ module tplat_1 (D, P, Q);
     if (P) Q = D;
 
   specify
-    (D => Q) = (0.226086, 0.219305);
-    (posedge P => (Q +: D)) = (0.218366, 0.227148);
+    (D => Q) = (0.226087, 0.21929);
+    (posedge P => (Q +: D)) = (0.21837, 0.227131);
     $setuphold(negedge P, D, 0.186621, -0.108594);
     $width(posedge P, 0.171484);
   endspecify

@@ -7,7 +7,7 @@ OUT = (0.60, 0.98)
 SITES = 9
 
 # LANDING HEIGHTS OF THE VOTER'S OWN METAL2
-JOIN_N = 0.95            # n2 to its twin, over the nMOS band
+JOIN_N = 0.96            # n2 to its twin, over the nMOS band
 JOIN_P = 2.45            # p2 to its twin, over the pMOS band
 
 
@@ -86,18 +86,38 @@ def draw():
     half = M2_WIDTH / 2
     cell.m2(at["out"] - half, LEVEL["M"] - half, pad + half, LEVEL["M"] + half)
 
-    # INPUT C DROP
-    drop = 0.60
-    cell.box("Metal1", at["g2"] - 0.105, drop, at["g2"] + 0.105, LEVEL["A"])
+    # INPUT ACCESS ON METAL2
+    # Each input also reaches a Metal2 bar over a Metal2 track, because a via landing on the
+    # A and B lines of the middle band would come too close to the other line.
+    half = M2_WIDTH / 2
+    drop = 0.55
+    cell.box("Metal1", at["g2"] - 0.105, drop - 0.145, at["g2"] + 0.105, LEVEL["A"])
+    cell.via(at["g2"], drop, m2="h")
+    access_c = (at["g2"] - 0.64, drop - half, at["g2"] + 0.10, drop + half)
+    cell.box("Metal2", *access_c)
+    cell.via(at["g0"], LEVEL["M"], m1="h", m2="h")
+    access_a = (at["g0"] - 0.145, LEVEL["M"] - half, at["g0"] + 0.60, LEVEL["M"] + half)
+    cell.box("Metal2", *access_a)
+    rise = 2.91
+    cell.box("Metal1", at["g3"] - 0.105, LEVEL["B"], at["g3"] + 0.105, rise + 0.145)
+    cell.via(at["g3"], rise, m2="h")
+    access_b = (at["g3"] - 0.16, rise - half, at["g3"] + 0.58, rise + half)
+    cell.box("Metal2", *access_b)
 
     # PINS
     level = LEVEL
     cell.box("Metal1.pin", at["g0"] - 0.13, level["M"] - 0.08, at["g4"] + 0.13, level["M"] + 0.08)
     cell.label("Metal1.text", "A", at["g0"], level["M"])
+    cell.box("Metal2.pin", *access_a)
+    cell.label("Metal2.text", "A", at["g0"], level["M"])
     cell.box("Metal1.pin", at["g1"] - 0.13, level["B"] - 0.08, at["g3"] + 0.13, level["B"] + 0.08)
     cell.label("Metal1.text", "B", at["g1"], level["B"])
-    cell.box("Metal1.pin", at["g2"] - 0.105, drop, at["g2"] + 0.105, level["A"] + 0.08)
+    cell.box("Metal2.pin", *access_b)
+    cell.label("Metal2.text", "B", at["g3"], rise)
+    cell.box("Metal1.pin", at["g2"] - 0.105, drop - 0.145, at["g2"] + 0.105, level["A"] + 0.08)
     cell.label("Metal1.text", "C", at["g2"], level["A"])
+    cell.box("Metal2.pin", *access_c)
+    cell.label("Metal2.text", "C", at["g2"], drop)
     cell.box("Metal1.pin", out - 0.105, 0.65, out + 0.105, 3.00)
     cell.label("Metal1.text", "X", out, level["M"])
     return cell

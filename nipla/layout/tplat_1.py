@@ -1,5 +1,5 @@
 from nipla.layout.draw import LEVEL, M2_WIDTH, N_TOP, P_BOTTOM, Cell
-from nipla.layout.maj3_1 import mirror
+from nipla.layout.maj3_1 import JOIN_N, JOIN_P, mirror
 
 # SIZES (um, nMOS and pMOS), as pl_lat_1
 PULSE_INV = (0.42, 0.64)
@@ -183,6 +183,6 @@ def draw():
     cell.box("Metal2.pin", p_left, p_low, p_right, p_high)
     cell.label("Metal2.text", "P", (p_left + p_right) / 2, TRACK["P"])
     out = voter["out"]
-    cell.box("Metal2.pin", out - half, 0.805, out + half, 2.595)
+    cell.box("Metal2.pin", out - half, JOIN_N - 0.145, out + half, JOIN_P + 0.145)
     cell.label("Metal2.text", "Q", out, LEVEL["M"])
     return cell
