@@ -7,9 +7,9 @@ endif
 CELLS := pl_lat_1 pl_pgen_1 maj3_1 tplat_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 
-.PHONY: all venv views layout lef extract char liberty verilog datasheet signoff check test clean
+.PHONY: all venv views layout lef extract char liberty verilog datasheet chain block routed signoff check test clean
 
-all: views signoff
+all: views routed signoff
 
 views: layout lef liberty verilog datasheet
 
@@ -61,6 +61,20 @@ datasheet: liberty lef
 	$(PYTHON) -m nipla.datasheet --lib build/lib/nipla_typ_1p20V_25C.lib --lef build/lef \
 	    --out build/datasheets tplat_1 && \
 	printf '== stage datasheet: %s s\n' $$(( $$(date +%s) - start ))
+
+chain: $(PYTHON_READY)
+	@start=$$(date +%s); \
+	$(PYTHON) -m nipla.chain --out build/chain && \
+	$(PYTHON) -m nipla.chain.demo --out build/chain && \
+	printf '== stage chain: %s s\n' $$(( $$(date +%s) - start ))
+
+include flow/Makefile.flow
+
+block: chain
+
+# The routed blocks are held to the compiler's netlists as soon as they exist.
+routed: block
+	@NIPLA_BLOCK_REQUIRED=1 $(PYTHON) -m pytest -q tests/test_block.py
 
 signoff:
 	@start=$$(date +%s); \

@@ -1,4 +1,6 @@
 #!/usr/bin/env python3
+import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -73,19 +75,40 @@ def areas(placed, design):
     return tuple(totals)
 
 
+def signed_off(path, name):
+    """Device count of the signed-off chain in the netlist that signoff hands the bench, whose
+    subcircuit must be the chain with its ports, so that the figure belongs to that cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise AreaError(f"{path}: no extracted netlist")
+    text = path.read_text()
+    header = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*)$", text)
+    if not header:
+        raise AreaError(f"{path}: no subcircuit {name}")
+    if sorted(header.group(1).split()) != sorted(("CLK", "D", "Q", "VDD", "VSS")):
+        raise AreaError(f"{path}: {name} has ports {header.group(1)}, not CLK D Q VDD VSS")
+    devices = len(re.findall(r"(?im)^X\S*\s.*\ssg13_lv_[np]mos\s", text))
+    if not devices:
+        raise AreaError(f"{path}: {name} holds no transistor")
+    return devices
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
         print("usage: area.py ROUTED.odb", file=sys.stderr)
         return 2
     try:
-        tmr, reference = areas(listing(argv[0]), netlist.build())
+        design = netlist.build()
+        devices = signed_off(os.environ.get("SIGNOFF_NETLIST", ""), design.name)
+        tmr, reference = areas(listing(argv[0]), design)
     except (AreaError, ChainError) as problem:
         print(f"area: {problem}", file=sys.stderr)
         return 1
     print(f"tmr_um2 = {tmr:.3f}")
     print(f"reference_um2 = {reference:.3f}")
     print(f"ratio = {tmr / reference:.4f}")
+    print(f"devices = {devices}")
     return 0
 
 

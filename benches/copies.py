@@ -29,6 +29,10 @@ DISTURB_CHARGE = 2e-15
 # 9 mV dip on a copy without keeper, where 10 ps steps show 320 mV).
 HOLD_STEP = 10e-6
 
+# Trapezoidal integration stopped with "timestep too small" on a storage node whose keeper
+# is cut (fast corner, 285 us into the hold), so the hold runs with Gear integration.
+HOLD_OPTIONS = "method=gear"
+
 
 def forced(copy):
     """The two other copies' storage nodes, one at 0 and one at vdd."""
@@ -74,7 +78,7 @@ def copies_deck(header, netlist, opened, ports, order, bit, vdd, hold):
         title, stop, largest = f"tplat_1 copies one at a time, writes and disturbance of {bit}", \
             RECOVERED + 0.1e-9, seu.STEP
     return seu.deck(title, header, netlist, opened, "\n".join(lines), "\n".join(measures),
-                    stop, largest), names
+                    stop, largest, HOLD_OPTIONS if hold else ""), names
 
 
 def judge(found, bit, vdd):

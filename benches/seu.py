@@ -186,10 +186,10 @@ def q_port(ports):
     return next(port for port in ports if port.lower() == "q")
 
 
-def deck(title, header, netlist, opened, body, measures, stop, largest=STEP):
+def deck(title, header, netlist, opened, body, measures, stop, largest=STEP, options=""):
     return f"""* {title}
 {header}
-.options num_threads=1
+.options num_threads=1 {options}
 .include {Path(netlist).resolve()}
 {opened}
 {body}

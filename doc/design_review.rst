@@ -132,10 +132,16 @@ it.
        nets to the generator's, block schematics come only from the generator,
        phase delays sit inside our own phase cells, and the Icarus phase
        models carry explicit delays.
-     - * pending: ORFS hook and settings, the routed-netlist test against the
-         generator, and the Icarus PRBS-15 test with explicit phase delays
-         (issue: First routed block: chain compiler, 32-bit TMR chain and kit
-         reference through OpenROAD)
+     - * ``flow/tmr_chain32/config.mk`` and ``flow/nipla_demo/config.mk``:
+         the compiler's netlist goes in as the synthesis result, hooks before
+         floorplan and global placement set dont_touch on the generators, their
+         CLK fan-in (kit delay cells and buffers) and the phase nets, a hook
+         before clock tree synthesis keeps CLK and the phases out of it,
+         DONT_BUFFER_PORTS is 1 and FILL_CELLS holds fill cells only.
+       * ``tests/test_block.py``, run by ``make routed`` after ORFS, holds the
+         routed instances and nets to the compiler's netlist.
+       * ``tests/test_chain_icarus.py`` runs the generated chain in Icarus
+         with explicit phase delays (chain note, section Quick test).
    * - R4
      - A race shortens the chain but leaves the stream clean. Forward phase
        order gives a clean PRBS-15 at a latency of 11 and N = 8 one at 28, and
@@ -144,7 +150,12 @@ it.
      - ``chain.errors`` compares each output with the input exactly 32 cycles
        earlier. The input is launched a fixed time after CLK, so the latency
        is 32 at every corner, and every stored bit is read after a clock stop.
-     - * pending: ``chain_shift`` at every corner, and the two chain faults
+     - * ``tests/test_chain_icarus.py`` compares each output with the input
+         exactly 32 cycles earlier after a launch at the flip-flop's
+         clock-to-Q. A forward-order variant made in the test gives 21 errors
+         there and a clean stream at 11 cycles, so the compare catches the
+         race in Icarus.
+       * pending: ``chain_shift`` at every corner, and the two chain faults
          at a release (issue: The chain at every corner: chain_shift, the
          timing rule and the chain faults)
    * - R5

@@ -66,3 +66,20 @@ def test_garbled_listing_fails(text):
 def test_missing_database_fails(tmp_path):
     with pytest.raises(area.AreaError, match="no routed database"):
         area.listing(tmp_path / "6_final.odb")
+
+
+def test_signed_off_netlist_is_read(tmp_path):
+    path = tmp_path / "tmr_chain32.spice"
+    path.write_text(".subckt tmr_chain32 CLK D Q VDD VSS\nX0 a b c VSS sg13_lv_nmos w=0.3u l=0.13u\n"
+                    "X1 a b c VDD sg13_lv_pmos w=0.3u l=0.13u\n.ends\n")
+    assert area.signed_off(path, "tmr_chain32") == 2
+
+
+@pytest.mark.parametrize("text", ["", ".subckt other CLK D Q VDD VSS\n.ends\n",
+                                  ".subckt tmr_chain32 CLK D VDD VSS\nX0 a b c VSS sg13_lv_nmos\n.ends\n",
+                                  ".subckt tmr_chain32 CLK D Q VDD VSS\n.ends\n"])
+def test_wrong_signed_off_netlist_fails(tmp_path, text):
+    path = tmp_path / "tmr_chain32.spice"
+    path.write_text(text)
+    with pytest.raises(area.AreaError):
+        area.signed_off(path, "tmr_chain32")

@@ -18,7 +18,7 @@ The other cells of the library are listed in `signoff/pending` until they are dr
     make            # build every view, then run signoff on what was built
     make check      # pytest, then make
 
-`make` draws the layouts, writes the LEF, extracts the cells with `signoff extract`, characterises them in ngspice at the three corners, and writes the Liberty and Verilog views before it runs `signoff`. The characterisation note gives the method and its run time. `make check` is the test command. CI runs it through `.ci/run`, which installs the Python environment first and prints `signoff/pending` and the time of each stage.
+`make` makes the Python environment in `.venv` when it is missing, draws the layouts, writes the LEF, extracts the cells with `signoff extract`, characterises them in ngspice at the three corners, writes the Liberty, Verilog and datasheet views, compiles the 32-bit chain and the demonstration block and routes both with ORFS before it runs `signoff`. The characterisation note gives the method and its run time. `make check` is the test command. CI runs it through `.ci/run`, which installs the Python environment first and prints `signoff/pending` and the time of each stage.
 
 ## Sign-off
 
@@ -31,6 +31,7 @@ The project needs these on the machine:
 - `signoff`, the sign-off command
 - KLayout, Magic, Netgen and ngspice (used by `signoff`, and ngspice by our own benches and characterisation)
 - OpenSTA (`sta`), Yosys and Icarus Verilog, which the tests use to read the Liberty and compile the Verilog views
+- OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`), which place and route the chain blocks
 - the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`
 - Python 3.11, GNU make and patch
 
@@ -44,6 +45,7 @@ Python packages are pinned in `pyproject.toml` and installed by `.ci/run` into `
 | `cells/` | hand-written CDL schematics |
 | `lef/`, `lib/`, `verilog/` | committed views, rebuilt by `make` and compared by `signoff` |
 | `benches/` | the project's own benches (SPICE decks and Python commands) |
+| `flow/` | ORFS configurations and hook scripts of the routed blocks |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `doc/` | design review, layout notes, pulse width note, characterisation note, comparison with the kit cells, datasheets |
 | `tests/` | pytest, `cases/` for own inputs, `faults/` for planted test bugs |
