@@ -142,7 +142,7 @@ def test_command_refuses_with_a_message(argv, message, tmp_path, capsys):
     assert not list(tmp_path.iterdir())
 
 
-def test_phase_line_just_past_the_verified_load_is_refused():
+def test_phase_line_just_past_the_measured_load_is_refused():
     assert design(bits=33).loads[4] == 11
     with pytest.raises(ChainError, match="12 tplat_1"):
         design(bits=34)

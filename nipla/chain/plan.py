@@ -2,8 +2,8 @@ import math
 import re
 from dataclasses import dataclass
 
-# A phase line is verified with the P pins of 11 tplat_1 at its far end (pulse budget and the
-# pgen_margin rows), so no generator is given more than that.
+# The pulse margin of a phase line was measured with the P pins of 11 tplat_1 at its far
+# end (pulse budget), so no generator is given more than that.
 MAX_STAGES_PER_PHASE = 11
 
 IDENTIFIER = re.compile(r"[A-Za-z][A-Za-z0-9_]*\Z")
@@ -86,7 +86,7 @@ def stages(bits, phases, group):
 
 
 def phase_loads(chain, phases):
-    """Number of stages on each phase line, and a refusal above the verified load."""
+    """Number of stages on each phase line, and a refusal above the measured load."""
     loads = {phase: 0 for phase in range(1, phases + 1)}
     for stage in chain:
         loads[stage.phase] += 1
@@ -94,5 +94,5 @@ def phase_loads(chain, phases):
         if count > MAX_STAGES_PER_PHASE:
             raise ChainError(
                 f"phase {phase} would carry {count} tplat_1, more than the {MAX_STAGES_PER_PHASE} "
-                "that one pl_pgen_1 is verified to drive")
+                "at which the pulse of one pl_pgen_1 was measured")
     return loads
