@@ -39,3 +39,22 @@ def test_changed_files_and_head(tmp_path):
 def test_outside_a_repository_fails(tmp_path):
     with pytest.raises(Refused):
         record.head(tmp_path, Refused)
+
+
+@pytest.mark.parametrize("text, message", [
+    ('{"command": "python -m nipla.study.x", "commit": "' + "a" * 40 + '"}', None),
+    ('{"command": "python -m other", "commit": "' + "a" * 40 + '"}', "command is not"),
+    ('{"command": "python -m nipla.study.x", "commit": "' + "a" * 39 + '"}', "40-digit"),
+    ('{"command": "python -m nipla.study.x"', "unreadable"),
+])
+def test_record_head_is_checked(tmp_path, text, message):
+    path = tmp_path / "record.json"
+    path.write_text(text)
+    if message is None:
+        found, fields = record.load(path, "python -m nipla.study.x", Refused)
+        assert fields.field(found, "commit", "commit") == "a" * 40
+    else:
+        with pytest.raises(Refused, match=message):
+            record.load(path, "python -m nipla.study.x", Refused)
+    with pytest.raises(Refused, match="no record"):
+        record.load(tmp_path / "missing.json", "python -m nipla.study.x", Refused)

@@ -1,6 +1,5 @@
 import argparse
 import sys
-from pathlib import Path
 
 from nipla.chain import netlist, timing
 from nipla.chain.netlist import Instance
@@ -112,14 +111,7 @@ def sdc(design):
 
 
 def write(design, out):
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    paths = []
-    for suffix, text in (("v", verilog(design)), ("spice", spice(design)), ("sdc", sdc(design))):
-        path = out / f"{NAME}.{suffix}"
-        path.write_text(text)
-        paths.append(path)
-    return paths
+    return netlist.save(out, NAME, (("v", verilog(design)), ("spice", spice(design)), ("sdc", sdc(design))))
 
 
 def main(argv=None):

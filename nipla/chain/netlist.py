@@ -200,12 +200,17 @@ def sdc(design):
     return "\n".join(lines)
 
 
-def write(design, out):
+def save(out, name, texts):
+    """Write each (suffix, text) pair to out/name.suffix and return the paths."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     paths = []
-    for suffix, text in (("v", verilog(design)), ("spice", spice(design)), ("sdc", sdc(design))):
-        path = out / f"{design.name}.{suffix}"
+    for suffix, text in texts:
+        path = out / f"{name}.{suffix}"
         path.write_text(text)
         paths.append(path)
     return paths
+
+
+def write(design, out):
+    return save(out, design.name, (("v", verilog(design)), ("spice", spice(design)), ("sdc", sdc(design))))

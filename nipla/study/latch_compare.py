@@ -2,7 +2,6 @@ import argparse
 import concurrent.futures
 import json
 import os
-import re
 import shlex
 import subprocess
 import sys
@@ -272,22 +271,8 @@ def require_clean(root=ROOT, folders=FED):
 def read_record(path):
     """The record of a study run, with every field that a figure uses checked."""
     path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"{path}: no record")
-    try:
-        record = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise StudyError(f"{path}: unreadable record ({error})") from None
-
-    fields = study_record.Fields(path, StudyError)
+    record, fields = study_record.load(path, COMMAND, StudyError)
     field, numbers = fields.field, fields.numbers
-
-    command = field(record, "command", "command")
-    if not isinstance(command, str) or not command.startswith(COMMAND):
-        raise StudyError(f"{path}: command is not {COMMAND}")
-    commit = field(record, "commit", "commit")
-    if not isinstance(commit, str) or not re.fullmatch(r"[0-9a-f]{40}", commit):
-        raise StudyError(f"{path}: commit is not a 40-digit hash")
     for key in ("slew_ns", "load_pf"):
         if not study_record.is_number(field(record, key, key)) or record[key] <= 0:
             raise StudyError(f"{path}: {key} is not a positive number")

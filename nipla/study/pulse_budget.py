@@ -3,7 +3,6 @@ import concurrent.futures
 import json
 import math
 import os
-import re
 import shlex
 import shutil
 import subprocess
@@ -474,22 +473,8 @@ def provenance():
 def read_record(path):
     """The record of a study run, with every field that the table and the verdict use checked."""
     path = Path(path)
-    if not path.is_file():
-        raise BudgetError(f"{path}: no record")
-    try:
-        record = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise BudgetError(f"{path}: unreadable record ({error})") from None
-
-    fields = study_record.Fields(path, BudgetError)
+    record, fields = study_record.load(path, COMMAND, BudgetError)
     field, numbers = fields.field, fields.numbers
-
-    command = field(record, "command", "command")
-    if not isinstance(command, str) or not command.startswith(COMMAND):
-        raise BudgetError(f"{path}: command is not {COMMAND}")
-    commit = field(record, "commit", "commit")
-    if not isinstance(commit, str) or not re.fullmatch(r"[0-9a-f]{40}", commit):
-        raise BudgetError(f"{path}: commit is not a 40-digit hash")
     if not isinstance(field(record, "uncommitted", "uncommitted"), list):
         raise BudgetError(f"{path}: uncommitted is not a list")
     for key in ("frequency_mhz", "phases", "max_step_ps"):

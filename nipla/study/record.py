@@ -1,4 +1,5 @@
 import hashlib
+import json
 import math
 import re
 import subprocess
@@ -62,3 +63,22 @@ class Fields:
             if not is_number(values[name]):
                 raise self.error(f"{self.path}: {where} {name} is not a number")
         return values
+
+
+def load(path, command, error):
+    """A study record with its command and commit checked, and checked access to its fields."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no record")
+    try:
+        record = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as problem:
+        raise error(f"{path}: unreadable record ({problem})") from None
+    fields = Fields(path, error)
+    found = fields.field(record, "command", "command")
+    if not isinstance(found, str) or not found.startswith(command):
+        raise error(f"{path}: command is not {command}")
+    commit = fields.field(record, "commit", "commit")
+    if not isinstance(commit, str) or not re.fullmatch(r"[0-9a-f]{40}", commit):
+        raise error(f"{path}: commit is not a 40-digit hash")
+    return record, fields
