@@ -1,6 +1,7 @@
 import dataclasses
 import functools
 import json
+from pathlib import Path
 
 import pytest
 
@@ -13,6 +14,9 @@ TYPICAL = "typ_1p20V_25C"
 SLOW = "slow_1p08V_125C"
 PERIOD = 2000.0
 WIDTH = 300.0
+# The timeline needs only the storage nets, which the schematic names as the extraction does,
+# so these tests run before anything is built.
+SCHEMATIC = Path(__file__).resolve().parents[1] / "cells" / "tplat_1.cdl"
 
 SLOW_FIGURES = Figures(SLOW, "test", t_cq_max_ps=333.0, t_cq_min_ps=275.9, t_hold_ps=-142.7, least_gap_ps=105.3,
                        closing_phase=4, opening_phase=1, closing_width_ps=302.3, opening_width_ps=303.5,
@@ -213,7 +217,7 @@ def test_a_file_of_another_corner_fails(tmp_path):
 
 def test_the_failing_end_moves_q_before_s_opens():
     figures = SLOW_FIGURES
-    pair = rule_margin.Pair(figures, rule_margin.EXTRACTED / "tplat_1.spice")
+    pair = rule_margin.Pair(figures, SCHEMATIC)
     failing = pair.failing_end()
     start = pair.opening(failing)
     opens = rule_margin.OPEN
@@ -223,19 +227,19 @@ def test_the_failing_end_moves_q_before_s_opens():
 
 def test_u_may_not_open_before_its_data_settles():
     figures = dataclasses.replace(SLOW_FIGURES, t_cq_max_ps=700.0)
-    pair = rule_margin.Pair(figures, rule_margin.EXTRACTED / "tplat_1.spice")
+    pair = rule_margin.Pair(figures, SCHEMATIC)
     with pytest.raises(MarginError, match="before its D has settled"):
         pair.opening(pair.failing_end())
 
 
 def test_u_must_close_well_before_the_read():
     figures = SLOW_FIGURES
-    pair = rule_margin.Pair(figures, rule_margin.EXTRACTED / "tplat_1.spice")
+    pair = rule_margin.Pair(figures, SCHEMATIC)
     pair.bench([(0, figures.least_gap_ps)])
     longest = rule_margin.READ - rule_margin.SETTLE - pair.opening(figures.least_gap_ps) - sum(pair.opening_ramps)
     late = dataclasses.replace(figures, opening_width_ps=longest * 1e3 + 1.0)
     with pytest.raises(MarginError, match="too close to the read"):
-        rule_margin.Pair(late, rule_margin.EXTRACTED / "tplat_1.spice").bench([(0, figures.least_gap_ps)])
+        rule_margin.Pair(late, SCHEMATIC).bench([(0, figures.least_gap_ps)])
 
 
 # RECORD
