@@ -27,20 +27,21 @@ OPTIONS = "klu"                   # as in the chain bench
 EDGE = 50e-12 / 0.6
 START = 50e-12
 LINE_STOP = 1.2e-9
-LINE_STEP = 5e-12                 # the largest step; 2 ps moved the width by 0.1 ps
+LINE_STEP = 10e-12                # the largest step; 5 ps moved the width by at most 0.9 ps
 HELD = 1
 
 # WRITE SEARCH
-# Widths are bisected from 0 to 512 ps, so 8 runs leave 2 ps. The ends of the range are never
-# run, so a least width counts only if both a write and a failed write were seen. At the slow
-# corner the write just above the least width settled at 1.9 ns, and a write that has not
-# settled by the stop counts as failed.
+# Widths are bisected from 0 to 256 ps, so 7 runs leave 2 ps. The least width was 188 ps at
+# most in 30 samples at the slow corner. The ends of the range are never run, so a least
+# width counts only if both a write and a failed write were seen. At the slow corner the
+# write just above the least width settled at 1.9 ns, and a write that has not settled by the
+# stop counts as failed. Against 5 ps steps, 10 ps moved the least width by 2 ps at slow.
 LOW = 0.0
-HIGH = 512.0
-RUNS = 8
+HIGH = 256.0
+RUNS = 7
 WRITE_START = 0.1e-9
 WRITE_STOP = 2.0e-9
-WRITE_STEP = 5e-12
+WRITE_STEP = 10e-12
 
 
 @dataclass(frozen=True)

@@ -25,7 +25,7 @@ READ_CYCLE = 1
 STOP_AFTER = 3e-9               # the last phase and its Q edges are over at the slow corner
 HALF = 0.5
 LOW, HIGH = 0.2, 0.8
-STEP = 5e-12                    # largest time step; 10 ps moved the least gap by up to 2.4 ps
+STEP = 10e-12                   # largest time step; 5 ps moved the least gap by up to 2.4 ps
 
 
 # WAVES

@@ -3,6 +3,7 @@ import functools
 import json
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -10,6 +11,10 @@ import pytest
 from nipla.chain import assemble, build, netlist, plan, timing
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import chain as chain_bench  # noqa: E402
+
 BUDGET = ROOT / "doc" / "pulse_budget.json"
 LATCH_MODEL = ROOT / "verilog" / "tplat_1.v"
 CYCLES = 80
@@ -96,12 +101,7 @@ def chain_design(forward=False):
 
 
 def prbs15(count, seed=SEED):
-    state = seed
-    bits = []
-    for _ in range(count):
-        bits.append((state >> 14) & 1)
-        state = ((state << 1) & 0x7FFF) | (((state >> 14) ^ (state >> 13)) & 1)
-    return bits
+    return chain_bench.prbs15(count, seed)
 
 
 # BENCH

@@ -286,7 +286,7 @@ def replay(threshold, bit, runs=pgen.RUNS, low=pgen.LOW, high=pgen.HIGH):
 
 
 @pytest.mark.parametrize("bit", [0, 1])
-@pytest.mark.parametrize("threshold", [37.3, 177.0, 500.5])
+@pytest.mark.parametrize("threshold", [37.3, 177.0, 250.5])
 def test_least_width_within_the_resolution(bit, threshold):
     least = pgen.least_width(replay(threshold, bit), bit, VDD)
     assert threshold <= least < threshold + 2
@@ -305,10 +305,10 @@ def test_search_that_always_writes_fails(bit):
 
 
 def test_one_copy_just_past_the_window_is_no_write():
-    just_past = [(256, [0.0, 0.0, 0.1 * VDD + 1e-6]), (384, [0.0] * 3)]
-    assert pgen.least_width(just_past, 1, VDD) == 384
-    at_the_limit = [(256, [0.0, 0.0, 0.1 * VDD]), (128, [VDD] * 3)]
-    assert pgen.least_width(at_the_limit, 1, VDD) == 256
+    just_past = [(128, [0.0, 0.0, 0.1 * VDD + 1e-6]), (192, [0.0] * 3)]
+    assert pgen.least_width(just_past, 1, VDD) == 192
+    at_the_limit = [(128, [0.0, 0.0, 0.1 * VDD]), (64, [VDD] * 3)]
+    assert pgen.least_width(at_the_limit, 1, VDD) == 128
 
 
 def test_search_off_the_bisection_fails():
@@ -369,7 +369,7 @@ def test_command_whose_search_never_writes_fails(monkeypatch, tmp_path, capsys):
     environment(monkeypatch, tmp_path, tiny_netlist(tmp_path))
     fake_ngspice(monkeypatch, tmp_path, LINE_FIGURES, write_figures(None, 0), write_figures(130, 1))
     assert pgen.main() == 1
-    assert "no width up to 512 ps wrote 0" in capsys.readouterr().err
+    assert "no width up to 256 ps wrote 0" in capsys.readouterr().err
 
 
 def test_command_whose_search_always_writes_fails(monkeypatch, tmp_path, capsys):

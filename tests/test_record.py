@@ -1,3 +1,4 @@
+import json
 import math
 import subprocess
 
@@ -58,3 +59,15 @@ def test_record_head_is_checked(tmp_path, text, message):
             record.load(path, "python -m nipla.study.x", Refused)
     with pytest.raises(Refused, match="no record"):
         record.load(tmp_path / "missing.json", "python -m nipla.study.x", Refused)
+
+
+def test_save_puts_a_record_in_place_only_after_its_check(tmp_path):
+    def refuse(path):
+        raise ValueError(f"{path.name} refused")
+
+    path = tmp_path / "study" / "record.json"
+    with pytest.raises(ValueError, match="record.json.partial refused"):
+        record.save(path, {"corner": "typ_1p20V_25C"}, refuse)
+    assert not path.exists() and not path.with_name("record.json.partial").exists()
+    assert record.save(path, {"corner": "typ_1p20V_25C"}, lambda partial: None) == path
+    assert json.loads(path.read_text()) == {"corner": "typ_1p20V_25C"}

@@ -1,6 +1,5 @@
 import argparse
 import concurrent.futures
-import json
 import os
 import shlex
 import subprocess
@@ -303,13 +302,7 @@ def write_record(path, command, commit, measured, references, netlists):
                      for cell, netlist_path in netlists.items()},
         "corners": corners,
     }
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(json.dumps(record, indent=2) + "\n")
-    read_record(partial)
-    os.replace(partial, path)
-    return path
+    return study_record.save(path, record, read_record)
 
 
 # REPORT

@@ -82,3 +82,20 @@ def load(path, command, error):
     if not isinstance(commit, str) or not re.fullmatch(r"[0-9a-f]{40}", commit):
         raise error(f"{path}: commit is not a 40-digit hash")
     return record, fields
+
+
+# WRITING
+
+def save(path, record, check):
+    """Write record as JSON beside path, read it back with check, and only then put it in place."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(json.dumps(record, indent=2) + "\n")
+    try:
+        check(partial)
+    except Exception:
+        partial.unlink()
+        raise
+    partial.replace(path)
+    return path

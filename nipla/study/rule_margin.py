@@ -1,7 +1,6 @@
 import argparse
 import json
 import math
-import os
 import shlex
 import shutil
 import sys
@@ -365,13 +364,7 @@ def read_record(path):
 
 
 def write_record(path, record):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(json.dumps(record, indent=2) + "\n")
-    read_record(partial)
-    os.replace(partial, path)
-    return path
+    return study_record.save(path, record, read_record)
 
 
 # REPORT
