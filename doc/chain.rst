@@ -71,16 +71,10 @@ the header of the SDC it writes):
      - 1488
      - 929
 
-The gap from the end of one phase pulse to the start of the next follows from
-these offsets and the pulse widths of the pulse budget (303 ps at slow, 184 ps
-at typical). At the slow corner the gaps are 175, 240, 164 and 209 ps (phase 1
-to 2, 2 to 3, 3 to 4 and 4 to the next phase 1) against the paper's left
-bound t_CQ + t_hold = 305 - 133 = 172 ps, and at typical 112, 159, 106 and
-887 ps against 191 - 80 = 111 ps. The gap from phase 3 to phase 4 misses the
-paper's bound by 8 ps at slow and 5 ps at typical, because the delay cells
-quantise the offsets and the compiler accepts 10 % of T/k. The exact race
-bound holds by far at every corner. The timing-rule checker takes the gaps at
-each corner, and the delay choice must tighten before it can pass.
+These offsets are the compiler's estimate from the Liberty, with no wires. On
+the routed and extracted block the phases rise later and further apart (see
+Timing rule below), so the gaps between the pulses differ from what the
+offsets above suggest.
 
 Constraints
 -----------
@@ -106,6 +100,190 @@ and after 32 cycles to fill the chain, 48 outputs are compared with the input
 exactly 32 cycles earlier, at the slow and typical offsets. A variant with the
 phases in forward order, made inside the test, shifts a clean stream after 11
 cycles and fails the compare, so the exact-latency compare catches the race.
+
+Chain bench
+-----------
+
+The ``chain`` bench (``benches/chain.py``, a signoff command bench on
+``tmr_chain32``) runs the extracted block in ngspice at each corner. A kit
+``sg13g2_dfrbpq_1`` on CLK launches a PRBS-15 stream (seed 1ACE hex) into D,
+so D moves one clock-to-Q after each edge. CLK runs at 500 MHz with 50 ps
+edges (20 to 80 %). Q is read at each CLK edge and compared with the input
+exactly 32 cycles earlier, an output between 20 % and 80 % of VDD counting as
+wrong. After the last edge the clock stops low, and 3 ns later the bench reads
+Q and the three storage nodes of every one of the 42 stages. A stage whose Q
+or any copy differs from the bit it must hold is an error. The bench prints
+``errors`` (wrong outputs and wrong stages) and, as a second figure, the
+latency whose compare has the fewest wrong outputs.
+
+The extracted chain has 2,344 transistors and ran at about 4 s a simulated
+nanosecond on one core at slow, so 80 cycles would take about 12 minutes a
+corner. The bench therefore fills the chain in 32 cycles and compares 16, the
+least the compare may use. Even so a corner takes 11 to 15 minutes on two
+busy cores, over the 8 minutes planned, and the fast corner is the slowest
+(about 5.7 Newton iterations a time point). It uses KLU, because with the
+default solver the operating point was still in gmin stepping after two
+minutes.
+
+``signoff run signoff/nipla.toml`` in ``.ci/run`` on commit 24d8ebd, on two
+cores (``taskset -c 0,1``), two benches at a time:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - fast_1p32V_m40C
+   * - ``chain.errors``
+     - 0
+     - 0
+     - 0
+   * - ``chain.latency`` (cycles)
+     - 32
+     - 32
+     - 32
+   * - ngspice time on 2 cores (s)
+     - 831
+     - 665
+     - 911
+
+The second simulation of the same compare is the Icarus test (Quick test
+above), which gives no errors at 32 cycles and catches the forward order.
+
+Timing rule
+-----------
+
+``nipla/timing_rule.py`` judges the reference paper's rule
+t_CQ + t_hold <= Delta <= T/k - Tp on measured values, with the exact race
+bound Delta >= t_hold - t_CQ(min), N <= k - 1 and the phase order of the
+generated Verilog. For each pair of neighbouring stages the gap runs from the
+end of the downstream stage's pulse to the start of the upstream stage's. A
+stage on a lower phase than its neighbour closes first in the same cycle. One
+on a higher phase (the first stage after a boundary) takes the new bit in the
+same cycle, so its race is with the upstream pulse of the next cycle. The k
+spacings of the phases sum to T, so a gap above T/k - Tp is no fault by
+itself. The checker reads the right side as the window it leaves: the widest
+pulse and the paper's least gap must fit into T/k. It reports the margin of
+each bound and counts the broken ones in ``rule.violations``.
+
+The ``rule`` bench (``benches/rule.py``) runs the extracted block for two
+cycles at each corner, with every stage starting from alternate bits so that
+each stage turns on every pulse. It reads the pulse of each phase at half VDD
+and the P-to-Q delay of every stage in the second cycle, at steps of at most
+10 ps (5 ps steps moved the least gap by up to 2.4 ps). The hold comes from our
+Liberty of ``tplat_1`` at each stage's D and P slews, the largest of both D
+edges. t_CQ here is 171 to 204 ps at typical and 276 to 333 ps at slow,
+against 165 to 191 ps and 269 to 313 ps from our Liberty at 10 to 15 fF.
+
+``signoff run signoff/nipla.toml`` on commit e6ef97e:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure (ps)
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - fast_1p32V_m40C
+   * - Phase 1 rise after CLK, then phases 2, 3, 4
+     - 242, 561, 922, 1223
+     - 381, 901, 1482, 1975
+     - 168, 373, 612, 808
+   * - Widest pulse
+     - 188.0
+     - 305.3
+     - 116.1
+   * - Least gap, phase 1 closing to phase 2
+     - 130.9
+     - 216.2
+     - 89.7
+   * - Least gap, phase 2 to phase 3
+     - 173.5
+     - 276.0
+     - 122.5
+   * - Least gap, phase 3 to phase 4
+     - 113.9
+     - 189.2
+     - 80.7
+   * - Least gap, phase 4 to the next phase 1
+     - 833.1
+     - 102.9
+     - 1245.3
+   * - t_CQ, slowest / fastest stage
+     - 203.9 / 170.9
+     - 333.0 / 275.9
+     - 130.9 / 111.6
+   * - t_hold
+     - -88.1
+     - -142.8
+     - -53.6
+   * - Margin to the paper's left bound
+     - -1.9
+     - -87.3
+     - 3.3
+   * - Margin to the exact race bound
+     - 372.9
+     - 521.6
+     - 245.9
+   * - Margin of the window
+     - 196.2
+     - 4.5
+     - 306.6
+   * - ``rule.violations``
+     - 1
+     - 1
+     - 0
+
+The paper's left bound is missed at typical and slow, so ``timing_rule``
+stays on the pending list. At slow the routed delay chain spaces the phases
+520, 581 and 493 ps apart against 500 ps wanted, which leaves 103 ps from the
+end of phase 4 to the next phase 1. The Liberty estimate was 478, 543 and
+467 ps, so the routed chain is 6 to 9 % slower. A better choice would help
+little. At slow the widest pulse and the paper's gap leave 4.5 ps in each
+quarter period, so every spacing would have to lie within about 5 ps of
+500 ps. The spacings at typical and fast are 0.61 and 0.39 of those at slow,
+and so are the spacings that the bound asks there, so no corner gives room
+that slow lacks.
+
+The exact race bound holds by 245 ps or more, and the chain bench shifts
+without error at every corner. The study note finds the first failing Delta
+by simulation and sets it beside both bounds.
+
+Chain faults
+------------
+
+Two faults are planted in the generator by patches. ``forward_phases`` gives
+the plain stages of a group their phases in forward order (2, 3, 4), and
+``n8_unguarded`` removes the guard against N > k - 1, makes N = 8 the default
+and wraps the phases round (4, 3, 2, 1, 4, 3, 2, 1). The paper's bound of
+``timing_rule`` already fails on the clean chain, so the faults cannot turn it
+from pass to fail. In CI they are judged by the rule's structural part
+(``python -m nipla.timing_rule --structure`` on the generated Verilog), which
+passes on the clean chain and reports 21 and 4 breaches of the phase order
+under the two patches. At a release each patch rebuilds and re-routes the
+block and must fail ``chain_shift``. ``signoff run --release`` has not been
+run. By hand at typical on a patched copy of commit 24d8ebd (``make chain
+block-tmr_chain32``, ``signoff extract signoff/nipla.toml tmr_chain32``,
+then ``benches/chain.py`` with signoff's environment), the chain bench gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Patch
+     - ``chain.errors``
+     - Wrong stages after the stop
+     - Latency of a clean stream
+   * - ``forward_phases``
+     - 29
+     - 19 of 42
+     - 11
+   * - ``n8_unguarded``
+     - 24
+     - 15 of 35
+     - 28
 
 Demonstration block
 -------------------

@@ -49,12 +49,16 @@ it.
        boundary stage on phase 1). The chain compiler refuses N > k - 1 with
        an error, the timing-rule checker checks N <= k - 1, and the k = 4,
        N = 8 row stays on the pending list with this reason.
-     - * pending: compiler test that N > k - 1 is refused (issue: First routed
-         block: chain compiler, 32-bit TMR chain and kit reference through
-         OpenROAD)
-       * pending: ``timing_rule`` on the generated netlist, and the fault that
-         sets N = 8 and removes the guard (issue: The chain at every corner:
-         chain_shift, the timing rule and the chain faults)
+     - * ``tests/test_chain.py``: the compiler refuses N = 4 with k = 4 and
+         accepts N = 3.
+       * ``tests/test_timing_rule.py``: the checker finds a group of four
+         plain stages with k = 4 and a breach of the phase order.
+       * Fault ``n8_unguarded_order`` (patch ``n8_unguarded``: guard removed,
+         N = 8, phases wrapped round) fails the rule's structural part on the
+         generated netlist in ``signoff run``. It cannot fail
+         ``timing_rule`` itself, which already fails on the clean chain
+         (pending). ``n8_unguarded_chain`` re-routes the block and must fail
+         ``chain_shift`` at a release (see R4 for a run by hand).
    * - R1
      - A phase line carries 33 P inputs (11 ``tplat_1``) and its Metal2, about
        110 to 150 fF. A width of three inverter delays (about 145 ps at the
@@ -81,13 +85,15 @@ it.
          70 ps (typ / slow / fast) in its row ``pulse_margin``. The Liberty of
          ``pl_pgen_1`` is characterised to 200 fF with ``max_capacitance``
          (see the characterisation note).
-       * pending: phase nets kept out of clock tree synthesis (issue: First
-         routed block: chain compiler, 32-bit TMR chain and kit reference
-         through OpenROAD)
-       * pending: ``pgen_margin`` on the extracted phase net with 11
-         ``tplat_1`` at every corner, and ``pgen_margin_mismatch`` with 30
-         samples at the slow corner (issue: The chain at every corner:
-         chain_shift, the timing rule and the chain faults)
+       * ORFS skips CLK and the phase nets in clock tree synthesis
+         (``flow/scripts/skip_phase_cts.tcl``), and ``tests/test_block.py``,
+         run by ``make routed``, finds no cell on the routed phase nets beyond
+         the generator's.
+       * ``pgen_margin`` and ``pgen_margin_mismatch`` (bench ``pgen``, one
+         generator cut from the extracted ``tmr_chain32`` with its phase net
+         and 11 ``tplat_1``): ``signoff run`` on commit e6ef97e gives
+         74.6 / 123.3 / 40.7 ps (typ / slow / fast) and 108.5 ps at least over
+         30 samples at slow (pulse width note, section On the routed chain).
    * - R2
      - With one P inverter shared by the three copies, a strike on its output
        during a hold with D opposite to the stored bit opens all three pass
@@ -155,9 +161,18 @@ it.
          clock-to-Q. A forward-order variant made in the test gives 21 errors
          there and a clean stream at 11 cycles, so the compare catches the
          race in Icarus.
-       * pending: ``chain_shift`` at every corner, and the two chain faults
-         at a release (issue: The chain at every corner: chain_shift, the
-         timing rule and the chain faults)
+       * ``chain_shift`` (bench ``chain`` on the extracted ``tmr_chain32``,
+         launch from a kit ``sg13g2_dfrbpq_1``, 16 outputs compared at exactly
+         32 cycles after 32 to fill, then all 42 stages read after a clock
+         stop): no errors and latency 32 at every corner in ``signoff run``
+         in ``.ci/run`` on commit 24d8ebd (chain note, section Chain bench).
+       * The two chain faults against ``chain_shift`` (``forward_phases_chain``
+         and ``n8_unguarded_chain``) run only at a release, and ``signoff run
+         --release`` has not been run. By hand at typical on a patched copy
+         of commit 24d8ebd (``make chain block-tmr_chain32``, ``signoff
+         extract``, then ``benches/chain.py`` with signoff's environment),
+         the forward order gave 29 errors and a clean stream at latency 11,
+         and N = 8 gave 24 errors and a clean stream at latency 28.
    * - R5
      - A guard gate is a C-element, so swapping its direct and delayed inputs
        only reorders transistors in series stacks. Both orders block a 380 ps
@@ -215,10 +230,15 @@ it.
        a release. The N = 8 patch removes the guard as well. Mismatch samples
        run on one generator and its phase net, and critical charge per node
        moves to the study.
-     - * pending: 80-cycle ``chain_shift`` with its time per corner measured
-         first, ``timing_rule`` on both chain faults, and mismatch on one
-         generator (issue: The chain at every corner: chain_shift, the timing
-         rule and the chain faults)
+     - * The chain bench was timed first: about 4 s a simulated nanosecond
+         at slow on one core, so 80 cycles would take about 12 minutes a
+         corner. It compares 16 outputs after 32 to fill, the least the plan
+         allows (chain note, section Chain bench).
+       * Both chain faults are judged in CI by the timing rule's structural
+         part on the generated netlist (faults ``forward_phases_order`` and
+         ``n8_unguarded_order``), because ``timing_rule`` fails on the clean
+         chain (pending) and so cannot be turned from pass to fail.
+       * Mismatch runs on one generator and its phase net (bench ``pgen``).
        * pending: critical charge per node in the study, outside CI (no issue
          yet)
    * - R9

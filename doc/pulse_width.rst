@@ -159,6 +159,57 @@ extracted.
 A corner takes 148 to 165 s on one core. The three corners and the schematic
 run took 165 s with ``--jobs 4``.
 
+On the routed chain
+-------------------
+
+The ``pgen`` bench (``benches/pgen.py``, a signoff command bench on
+``tmr_chain32``) holds the rows ``pgen_margin`` and ``pgen_margin_mismatch``.
+It cuts one generator out of the extracted block, with the phase line that
+carries the most stages (phase 4, 11 ``tplat_1``; phase 3 has as many and
+loses the tie), the delay cell that drives the generator's CLK, the whole
+phase net and the 11 stages. Coupling capacitors to the nets left out go to
+ground. An ideal 50 ps edge drives the delay cell, every D is held high, and
+the pulse is read at the P pin of the far latch. signoff's extraction keeps
+capacitance only, so all 11 latches share one P node and the bench reads the
+last stage of the line. The far latch's least write pulse is then bisected in
+7 runs from 0 to 256 ps on a cut of that one latch, with P an ideal trapezoid
+of the measured edges. A write counts only when ``qa``, ``qb`` and ``qc`` all
+take the new value. The latch's devices come first in both decks, so a
+mismatch sample gives them the same values in both.
+
+``signoff run signoff/nipla.toml`` on commit e6ef97e:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - fast_1p32V_m40C
+   * - Width at the far latch (ps)
+     - 186.6
+     - 303.3
+     - 114.7
+   * - Least write pulse, three copies (ps)
+     - 112
+     - 180
+     - 74
+   * - ``pgen.margin_ps``
+     - 74.6
+     - 123.3
+     - 40.7
+
+With 30 mismatch samples at slow the margin lies between 108.5 and 149.1 ps
+(sigma 10.0 ps), the width between 291.3 and 325.1 ps and the least write
+pulse between 172 and 188 ps. The line runs at steps of at most 10 ps and
+the write search at 10 ps too. Against 5 ps steps (``signoff run`` on commit
+24d8ebd) that moved the margins by 0.9 to 1.7 ps. The widths agree with the
+study above within 5 ps. With the "rc" extraction of the same block (a
+development run outside signoff, 5 ps steps) the far latch lies 160 ohm from
+the generator and the margin at slow is 116.7 ps, against 125.0 ps from the
+same run on the capacitance-only netlist.
+
 Earlier generator
 -----------------
 

@@ -49,9 +49,9 @@ fails at the one and passes at the other. Ten halvings then leave a bracket
 below 1 ps. The first failing Delta of a bit is the lower end of its final
 bracket, and the later of the two bits is reported.
 
-The internal step is capped at 2 ps. The same study with
-``--max-step-ps 1`` on the same commit gave the same brackets at both
-corners. In a trial run that read the nodes 1 ns after the last P edge,
+The internal step is capped at 2 ps. A trial of the study on an earlier set
+of measured figures gave the same brackets at both corners with
+``--max-step-ps 1``. In a trial run that read the nodes 1 ns after the last P edge,
 nodes of S near the boundary at slow were still between the rails and
 settled later, some to the kept rail and some to the new one, so we read
 when the next pulse would open.
@@ -59,9 +59,10 @@ when the next pulse would open.
 Measured figures
 ~~~~~~~~~~~~~~~~
 
-The figures come from the timing-rule bench on the extracted chain at 5 ps
-steps. The least gap closes phase 3 and opens phase 4 at typical. At slow it
-closes phase 4 and opens phase 1 of the next cycle.
+The figures come from the timing-rule bench on the extracted chain (steps of
+at most 10 ps) in ``signoff run signoff/nipla.toml`` on commit e6ef97e. The
+least gap closes phase 3 and opens phase 4 at typical. At slow it closes
+phase 4 and opens phase 1 of the next cycle.
 
 .. list-table::
    :header-rows: 1
@@ -71,35 +72,35 @@ closes phase 4 and opens phase 1 of the next cycle.
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - Least gap (ps)
-     - 113.1
-     - 105.3
+     - 113.9
+     - 102.9
    * - Width of S / U (ps)
-     - 186 / 186
-     - 302 / 304
+     - 187 / 186
+     - 303 / 304
    * - P rise / fall of S, 20-80 % (ps)
-     - 61 / 46
+     - 61 / 47
      - 92 / 74
    * - P rise / fall of U, 20-80 % (ps)
-     - 61 / 46
-     - 86 / 69
+     - 61 / 47
+     - 87 / 69
    * - Q slew on the chain, least to greatest (ps)
      - 74 to 101
-     - 108 to 145
+     - 109 to 145
    * - t_CQ, slower / faster edge (ps)
-     - 204.0 / 170.8
+     - 203.9 / 170.9
      - 333.0 / 275.9
    * - t_hold (ps)
-     - -88.0
-     - -142.7
+     - -88.1
+     - -142.8
 
 Results
 ~~~~~~~
 
-``python -m nipla.study.rule_margin --record doc/rule_margin.json`` on commit
-70bc6e5, which wrote ``doc/rule_margin.json``. The tree held uncommitted
-changes, among them this study and the timing-rule bench, and the record
-lists the changed files under ``nipla``, ``cells`` and ``benches`` with the
-digests of the measured files, the chain netlist and the extraction.
+``python -m nipla.study.rule_margin --jobs 2 --measured
+build/signoff/nipla/spec/rule --record doc/rule_margin.json`` on commit
+e6ef97e, with no uncommitted change under ``nipla``, ``cells`` or
+``benches``, wrote ``doc/rule_margin.json``. The record holds the digests of
+the measured files, the chain netlist and the extraction.
 
 .. list-table::
    :header-rows: 1
@@ -109,57 +110,59 @@ digests of the measured files, the chain netlist and the extraction.
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - Paper's bound, t_CQ + t_hold (ps)
-     - 116.0
-     - 190.3
+     - 115.8
+     - 190.2
    * - Exact bound, t_hold - t_CQ(min) (ps)
-     - -258.8
-     - -418.6
+     - -259.0
+     - -418.7
    * - First failing Delta, bit 0 / bit 1 (ps)
-     - -228.1 / -254.7
-     - -362.6 / -411.0
+     - -228.6 / -255.2
+     - -362.2 / -411.4
    * - First failing Delta (ps)
-     - -228.1
-     - -362.6
+     - -228.6
+     - -362.2
    * - Least measured gap (ps)
-     - 113.1
-     - 105.3
+     - 113.9
+     - 102.9
    * - Gap less the paper's bound (ps)
-     - -2.9
-     - -85.0
+     - -1.9
+     - -87.3
    * - Gap less the exact bound (ps)
-     - 371.9
-     - 523.9
+     - 372.9
+     - 521.6
    * - Gap less the first failing Delta (ps)
-     - 341.2
-     - 467.9
+     - 342.5
+     - 465.1
    * - P to Q of U in the bench, Q rise / fall (ps)
      - 174 / 193
      - 279 / 309
 
 The pair keeps the old bit at the least measured gap at both corners and for
-both bits. The chain misses the paper's rule at both corners, by 2.9 ps at
-typical and 85.0 ps at slow, yet S only loses its bit when U opens 228 ps
-(typical) or 363 ps (slow) before S closes. The measured gap clears that
-point by 341 and 468 ps.
+both bits. The chain misses the paper's rule at both corners, by 1.9 ps at
+typical and 87.3 ps at slow, yet S only loses its bit when U opens 229 ps
+(typical) or 362 ps (slow) before S closes. The measured gap clears that
+point by 342 and 465 ps.
 
-The paper's bound lies 344 ps (typical) and 553 ps (slow) above the first
+The paper's bound lies 344 ps (typical) and 552 ps (slow) above the first
 failing Delta. It exceeds the exact bound by t_CQ + t_CQ(min), 375 and
 609 ps, which is the 2 t_CQ by which it is conservative, because the paper
 adds U's launch to the hold where the race subtracts it.
 
 The exact bound is not conservative for this cell. The first failing Delta
-lies 31 ps (typical) and 56 ps (slow) above it, so a gap at the exact bound
+lies 30 ps (typical) and 56 ps (slow) above it, so a gap at the exact bound
 would lose a copy. At every first failing Delta only copy A had taken the
 new bit and the voted Q still held the old one. The Liberty hold, from which
 the exact bound is formed, is judged on Q, so it does not see a single copy
 that flipped. Copy A is the first to flip in every failing trial near the
-boundary, and we have not traced why.
+boundary, and we have not traced why. At slow the failing trial at the lower
+end of the bit-0 bracket left ``qa`` at 0.95 V (88 % of VDD), between the
+rails, which counts as a failure.
 
 Bit 0, in which U's Q rises, fails first at both corners. Its launch is the
 faster edge of U, 174 ps at typical against 193 ps for bit 1.
 
-Each corner ran 11 transients in turn on one thread, 120 s at typical and
-134 s at slow. The two corners ran side by side in 134 s.
+Each corner ran 11 transients in turn on one thread. The two corners ran
+side by side in 97 s.
 
 Limits
 ~~~~~~

@@ -13,6 +13,8 @@ NIPLA (Non-overlapping Interleaved Pulsed-Latch Array) is a library of triple-re
 
 The other cells of the library are listed in `signoff/pending` until they are drawn.
 
+The 32-bit chain `tmr_chain32` (k = 4, N = 3, 500 MHz) is compiled by `python -m nipla.chain` and routed with ORFS. Its extracted netlist is judged by three benches: `chain` (PRBS-15 at exactly 32 cycles' latency, then every stored bit), `rule` (the reference paper's timing rule on measured pulses and delays, with `nipla/timing_rule.py`) and `pgen` (the pulse margin of one generator and its phase line, also under mismatch). The chain note and the study note give their figures.
+
 ## Commands
 
     make            # build every view, then run signoff on what was built
@@ -47,5 +49,5 @@ Python packages are pinned in `pyproject.toml` and installed by `.ci/run` into `
 | `benches/` | the project's own benches (SPICE decks and Python commands) |
 | `flow/` | ORFS configurations and hook scripts of the routed blocks |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `doc/` | design review, layout notes, pulse width note, characterisation note, comparison with the kit cells, datasheets |
+| `doc/` | design review, layout notes, pulse width note, characterisation note, chain and block notes, study note, comparison with the kit cells, datasheets |
 | `tests/` | pytest, `cases/` for own inputs, `faults/` for planted test bugs |
