@@ -116,13 +116,16 @@ or any copy differs from the bit it must hold is an error. The bench prints
 ``errors`` (wrong outputs and wrong stages) and, as a second figure, the
 latency whose compare has the fewest wrong outputs.
 
-The extracted chain has 2,344 transistors and ran at about 4 s a simulated
-nanosecond on one core at slow, so 80 cycles would take about 12 minutes a
-corner. The bench therefore fills the chain in 32 cycles and compares 16, the
-least the compare may use. Even so a corner takes 11 to 15 minutes on two
-busy cores, over the 8 minutes planned, and the fast corner is the slowest
-(about 5.7 Newton iterations a time point). It uses KLU, because with the
-default solver the operating point was still in gmin stepping after two
+The extracted chain has 2,344 transistors. Run by hand at slow with
+signoff's environment (the bench of commit b2aa6ae, 48 cycles, 419 s with
+other runs on the machine), it took about 4 s a simulated nanosecond on one
+core, so 80 cycles would take about 12 minutes a corner. The bench therefore
+fills the chain in 32 cycles and compares 16, the least the compare may use.
+Even so a corner took 11 to 15 minutes in the CI run below, over the
+8 minutes planned. The fast corner is the slowest: an 8 ns run by hand of its
+deck with ngspice's ``rusage all`` took 5.7 Newton iterations a time point.
+The bench uses KLU, because in the first 4 ns trials by hand at typical the
+default solver was still in gmin stepping for the operating point after two
 minutes.
 
 ``signoff run signoff/nipla.toml`` in ``.ci/run`` on commit 24d8ebd, on two
@@ -172,10 +175,13 @@ The ``rule`` bench (``benches/rule.py``) runs the extracted block for two
 cycles at each corner, with every stage starting from alternate bits so that
 each stage turns on every pulse. It reads the pulse of each phase at half VDD
 and the P-to-Q delay of every stage in the second cycle, at steps of at most
-10 ps (5 ps steps moved the least gap by up to 2.4 ps). The hold comes from our
-Liberty of ``tplat_1`` at each stage's D and P slews, the largest of both D
-edges. t_CQ here is 171 to 204 ps at typical and 276 to 333 ps at slow,
-against 165 to 191 ps and 269 to 313 ps from our Liberty at 10 to 15 fF.
+10 ps. The bench of commit b2aa6ae, run by hand at 5 ps steps with signoff's
+environment, gave least gaps up to 2.4 ps larger (slow). The hold comes from
+our Liberty of ``tplat_1`` at each stage's D and P slews, the largest of both
+D edges. t_CQ here is 171 to 204 ps at typical and 276 to 333 ps at slow. The
+P-to-Q tables of ``tplat_1`` in ``lib/nipla_<corner>.lib`` of commit e6ef97e,
+read by hand at 45 ps (typical) and 70 ps (slow) of P slew and 10 to 15 fF,
+give 165 to 191 ps and 269 to 313 ps.
 
 ``signoff run signoff/nipla.toml`` on commit e6ef97e:
 

@@ -230,9 +230,9 @@ it.
        a release. The N = 8 patch removes the guard as well. Mismatch samples
        run on one generator and its phase net, and critical charge per node
        moves to the study.
-     - * The chain bench was timed first: about 4 s a simulated nanosecond
-         at slow on one core, so 80 cycles would take about 12 minutes a
-         corner. It compares 16 outputs after 32 to fill, the least the plan
+     - * The chain bench was timed first, by hand at slow (the bench of
+         commit b2aa6ae): about 4 s a simulated nanosecond on one core, so 80
+         cycles would take about 12 minutes a corner. It compares 16 outputs after 32 to fill, the least the plan
          allows (chain note, section Chain bench).
        * Both chain faults are judged in CI by the timing rule's structural
          part on the generated netlist (faults ``forward_phases_order`` and

@@ -205,10 +205,11 @@ With 30 mismatch samples at slow the margin lies between 108.5 and 149.1 ps
 pulse between 172 and 188 ps. The line runs at steps of at most 10 ps and
 the write search at 10 ps too. Against 5 ps steps (``signoff run`` on commit
 24d8ebd) that moved the margins by 0.9 to 1.7 ps. The widths agree with the
-study above within 5 ps. With the "rc" extraction of the same block (a
-development run outside signoff, 5 ps steps) the far latch lies 160 ohm from
-the generator and the margin at slow is 116.7 ps, against 125.0 ps from the
-same run on the capacitance-only netlist.
+study above within 5 ps. With the "rc" extraction of the same block
+(``signoff extract`` with ``parasitics = "rc"``, and the bench of commit
+b2aa6ae run by hand at 5 ps steps with signoff's environment) the far latch
+lies 160 ohm from the generator and the margin at slow is 116.7 ps, against
+125.0 ps from the same bench on the capacitance-only netlist.
 
 Earlier generator
 -----------------

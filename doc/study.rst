@@ -49,9 +49,9 @@ fails at the one and passes at the other. Ten halvings then leave a bracket
 below 1 ps. The first failing Delta of a bit is the lower end of its final
 bracket, and the later of the two bits is reported.
 
-The internal step is capped at 2 ps. A trial of the study on an earlier set
-of measured figures gave the same brackets at both corners with
-``--max-step-ps 1``. In a trial run that read the nodes 1 ns after the last P edge,
+The internal step is capped at 2 ps. A trial of the study before commit
+b2aa6ae, on an earlier set of measured figures, gave the same brackets at
+both corners with ``--max-step-ps 1``. In a trial run that read the nodes 1 ns after the last P edge,
 nodes of S near the boundary at slow were still between the rails and
 settled later, some to the kept rail and some to the new one, so we read
 when the next pulse would open.
