@@ -33,6 +33,7 @@ class Gap:
     downstream: str
     same_cycle: bool        # the downstream stage takes the new value in this cycle
     delta_ps: float
+    spacing_ps: float       # from the start of the downstream pulse to that of the upstream one
 
 
 @dataclass(frozen=True)
@@ -44,6 +45,8 @@ class Result:
     gaps: list
     widest_ps: float
     margins: dict           # bound -> ps, for the timed bounds
+    loop_ps: float = 0.0    # t_CQ + t_hold, the paper's least gap
+    period_ps: float = 0.0
 
     @property
     def least(self):
@@ -150,11 +153,11 @@ def gaps(stages, measured_values):
     found = []
     for upstream, downstream in zip(stages, stages[1:]):
         start = pulses[upstream.name][0]
-        end = pulses[downstream.name][1]
+        opened, end = pulses[downstream.name]
         same_cycle = downstream.phase > upstream.phase
         if same_cycle:
             start += measured_values.period_ps
-        found.append(Gap(upstream.name, downstream.name, same_cycle, start - end))
+        found.append(Gap(upstream.name, downstream.name, same_cycle, start - end, start - opened))
     return found
 
 
@@ -179,7 +182,18 @@ def judge(stages, phases, measured_values):
         "window": measured_values.period_ps / phases - widest - paper,
     }
     return Result(measured_values.corner, phases, max(reader.group_sizes(numbers)),
-                  reader.order_faults(numbers), found, widest, margins)
+                  reader.order_faults(numbers), found, widest, margins, paper, measured_values.period_ps)
+
+
+def split(result, gap):
+    """The paper margin of one gap as the part the cells leave in an even slot, less the spacing error.
+
+    With even phases each spacing is T/k, so T/k - Tp - (t_CQ + t_hold) is what the pulse and
+    the latches leave, and T/k minus the measured spacing is what the phase timing takes."""
+    slot = result.period_ps / result.phases
+    error = slot - gap.spacing_ps
+    margin = gap.delta_ps - result.loop_ps
+    return {"paper_ps": margin, "spacing_error_ps": error, "cells_ps": margin + error}
 
 
 def worst(results):
@@ -210,7 +224,10 @@ def report(result, phases_of=None):
     for (closing, opening), gap in sorted(least.items(), key=lambda item: str(item[0])):
         kind = "next cycle" if gap.same_cycle else "same cycle"
         label = f"phase {closing} to phase {opening}" if phases_of else f"{closing} to {opening}"
-        lines.append(f"  gap {label} ({kind}): {gap.delta_ps:.1f} ps, least at {gap.downstream} to {gap.upstream}")
+        parts = split(result, gap)
+        lines.append(f"  gap {label} ({kind}): {gap.delta_ps:.1f} ps, least at {gap.downstream} to {gap.upstream}; "
+                     f"paper margin {parts['paper_ps']:.1f} ps = cells {parts['cells_ps']:.1f} ps "
+                     f"- spacing error {parts['spacing_error_ps']:.1f} ps")
     for bound in ("paper", "exact", "window"):
         lines.append(f"  {bound} margin {result.margins[bound]:.1f} ps")
     lines.append(f"  broken: {', '.join(result.broken) or 'none'}")

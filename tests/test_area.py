@@ -35,11 +35,11 @@ def test_three_bit_chain_against_lef_sizes():
     placed = placed_from_lef(design.instances() + demo.reference(3))
     tmr, reference = area.areas(placed, design)
 
-    # Widths from the LEF SIZE lines: 3 tplat_1 of 16.80, 4 pl_pgen_1 of 27.84, 5 delay gates of
-    # 3.84 and 5 sg13g2_buf_1 of 1.92; one sg13g2_tiehi of 1.92 and per bit 3 sg13g2_dfrbpq_1 of
+    # Widths from the LEF SIZE lines: 3 tplat_1 of 16.80, 4 pl_pgen_1 of 35.04, 6 delay gates of
+    # 3.84 and 2 sg13g2_buf_1 of 1.92; one sg13g2_tiehi of 1.92 and per bit 3 sg13g2_dfrbpq_1 of
     # 12.96, one sg13g2_o21ai_1 of 2.40 and 2 sg13g2_nand2_1 of 1.92. Rows are 3.78 high.
-    assert [instance.cell for instance in design.instances()].count("sg13g2_buf_1") == 5
-    assert tmr == pytest.approx((3 * 16.80 + 4 * 27.84 + 5 * 3.84 + 5 * 1.92) * 3.78 / 3)
+    assert [instance.cell for instance in design.instances()].count("sg13g2_buf_1") == 2
+    assert tmr == pytest.approx((3 * 16.80 + 4 * 35.04 + 6 * 3.84 + 2 * 1.92) * 3.78 / 3)
     assert reference == pytest.approx((1.92 + 3 * (3 * 12.96 + 2.40 + 2 * 1.92)) * 3.78 / 3)
 
 

@@ -1,4 +1,5 @@
 import itertools
+import math
 import re
 from pathlib import Path
 
@@ -215,6 +216,110 @@ def test_narrow_pulse_peaks_below_the_rail():
     assert max(values) == pytest.approx(0.5 + 0.1 / 0.8)
     rise = measure.crossing(time, values, 0.5, "rise")
     assert measure.crossing(time, values, 0.5, "fall", rise) - rise == pytest.approx(0.1)
+
+
+# TRIAL OUTCOMES
+
+@pytest.mark.parametrize("target, final, swing, copies, expected", [
+    (1, 1.18, 1.18, [0.02, 0.0, 0.01], 1),       # Q and every copy took 1
+    (1, 1.18, 1.18, [0.02, 1.1, 0.01], None),    # Q took 1, qb did not
+    (1, 0.02, 0.1, [1.18, 1.2, 1.19], 0),        # all kept 0
+    (1, 0.02, 0.1, [1.18, 0.05, 1.19], None),    # Q kept 0, qb flipped
+    (1, 0.02, 0.5, [1.18, 1.2, 1.19], None),     # Q glitched past the limit
+    (0, 0.01, 1.19, [1.18], 1),
+    (0, 1.19, 0.1, [0.3], None),
+])
+def test_outcome_needs_q_and_every_copy(target, final, swing, copies, expected):
+    assert latch.outcome(target, final, swing, copies, 1.2) is expected
+
+
+@pytest.mark.parametrize("offset, expected", [(0.12 - 1e-6, 1), (0.12 + 1e-6, None)])
+def test_copy_just_past_ten_percent_of_its_rail_is_not_taken(offset, expected):
+    assert latch.outcome(1, 1.2, 1.2, [0.0, offset, 0.0], 1.2) is expected
+    assert latch.outcome(0, 0.0, 1.2, [1.2, 1.2 - offset, 1.2], 1.2) is expected
+
+
+@pytest.mark.parametrize("offset, expected", [(0.12 - 1e-6, 0), (0.12 + 1e-6, None)])
+def test_copy_just_past_ten_percent_of_its_old_level_is_not_kept(offset, expected):
+    assert latch.outcome(1, 0.0, 0.1, [1.2, 1.2 - offset, 1.2], 1.2) is expected
+
+
+@pytest.mark.parametrize("final, copies", [
+    (1.2, []), (1.2, [0.0, None, 0.0]), (1.2, [0.0, math.nan, 0.0]), (1.2, [0.0, math.inf]),
+    (math.nan, [0.0, 0.0, 0.0]), (1.2, [0.0, "0.0", 0.0]),
+])
+def test_outcome_without_a_readable_copy_fails(final, copies):
+    with pytest.raises(latch.LatchError):
+        latch.outcome(1, final, 1.2, copies, 1.2)
+
+
+NODE_LIMITS = {"Q": (0.05, -0.02, 0.06), "qa": (0.10, 0.00, 0.08), "qb": (0.15, -0.04, 0.12), "qc": (0.10, 0.03, 0.08)}
+
+
+def synthetic_trials(limits):
+    """Stand-in for constraint_trials: each node has its own (setup, hold, mpw) and is judged by outcome."""
+    outcomes = {}
+
+    def level(value, name, setup, hold, width):
+        if name.startswith("mpw"):
+            return 1 if value >= width else 0
+        return 1 if value >= setup else 0 if value < -hold else 0.5
+
+    def evaluate(trials):
+        taken = []
+        for key, value in trials:
+            target = 0 if key[0].endswith(("fall", "0")) else 1
+            levels = {node: level(value, key[0], *figures) for node, figures in limits.items()}
+            shares = {node: target * share + (1 - target) * (1 - share) for node, share in levels.items()}
+            copies = [1.2 * (1 - shares[node]) for node in limits if node != "Q"]
+            final = 1.2 * shares["Q"]
+            outcomes[key, value] = latch.outcome(target, final, abs(final - 1.2 * (1 - target)), copies, 1.2)
+            taken.append(outcomes[key, value] == 1)
+        return taken
+
+    return lambda cell, corner, root, path: (evaluate, outcomes, [0])
+
+
+@pytest.mark.parametrize("order", [("qa", "qb", "qc"), ("qb", "qa", "qc")])
+def test_copy_that_misses_sets_every_constraint(monkeypatch, order):
+    limits = {"Q": NODE_LIMITS["Q"], **{node: NODE_LIMITS[source] for node, source in zip(("qa", "qb", "qc"), order)}}
+    monkeypatch.setattr(latch, "constraint_trials", synthetic_trials(limits))
+    found, _ = latch.constraints("tplat_1", TYPICAL, None, None)
+    for (name, _, _), value in found.items():
+        least = {"setup": 0.15, "hold": 0.03, "mpw": 0.12}[name.split("_")[0]]
+        assert least <= value <= least + STOP_NS, name
+
+
+def stand_in_latch(tmp_path, nets=("qa", "qb", "qc")):
+    path = tmp_path / "tplat_1.spice"
+    body = "".join(f"X{index} {net} P D VSS sg13_lv_nmos\n" for index, net in enumerate(nets))
+    path.write_text(f".subckt tplat_1 D P Q VDD VSS\n{body}.ends tplat_1\n")
+    return path
+
+
+@pytest.mark.parametrize("copies, expected", [
+    ({"qa": 1.2, "qb": 1.2, "qc": 1.2}, 0), ({"qa": 1.2, "qb": 0.0, "qc": 1.2}, None),
+])
+def test_trial_reads_every_storage_node(tmp_path, monkeypatch, copies, expected):
+    def simulate(deck, folder, minutes=10):
+        names = re.search(r"(?m)^wrdata waves.txt (.*)$", deck).group(1).split()
+        stop = float(re.search(r"(?m)^tran \S+ (\S+)n", deck).group(1)) * 1e-9
+        values = [str(copies[name[5:-1]]) if name.startswith("v(x0.") else "0" for name in names]
+        rows = [" ".join([f"{moment:.6g}", *values]) for moment in (0.0, stop / 2, stop)]
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "waves.txt").write_text("\n".join([" ".join(["time", *names]), *rows]) + "\n")
+        return ""
+    monkeypatch.setattr(spice, "simulate", simulate)
+    evaluate, outcomes, _ = latch.constraint_trials("tplat_1", TYPICAL, tmp_path / "runs", stand_in_latch(tmp_path))
+    key = ("window_rise", 0, 0)
+    assert evaluate([(key, 0.1)]) == [False]
+    assert outcomes[key, 0.1] is expected
+
+
+def test_trials_without_a_storage_node_fail(tmp_path):
+    with pytest.raises(latch.LatchError):
+        latch.constraint_trials("tplat_1", TYPICAL, tmp_path / "runs", stand_in_latch(tmp_path, ("qa", "qb_x", "qc")))
+    assert not (tmp_path / "runs").exists()
 
 
 # GATE

@@ -67,6 +67,7 @@ def test_window_against_hand_values(writes, launch, hold):
     assert found["margin_ps"]["write"] == pytest.approx(80.0)
     assert found["margin_ps"]["paper"] == pytest.approx(190.0)
     assert found["margin_ps"]["exact"] == pytest.approx(550.0)
+    assert found["loop_ps"] == pytest.approx(200.0 + 190.0 - 80.0)
     assert found["paper_fmax_mhz"] == pytest.approx(1e6 / (4 * (200.0 + 190.0 - 80.0)))
 
 
@@ -328,6 +329,16 @@ def test_missing_waveform_file_fails(tmp_path, monkeypatch):
         pulse_budget.line_run(TYPICAL, tmp_path / "run", netlists(tmp_path / "netlists"))
 
 
+@pytest.mark.parametrize("wire, expected", [(0.0, []), (12.5, ["cwire_rise q_rise 0 12.5f", "cwire_fall q_fall 0 12.5f"])])
+def test_launch_carries_the_wire_load(tmp_path, monkeypatch, wire, expected):
+    monkeypatch.setattr(spice.subprocess, "run", fake_ngspice("", flat))
+    with pytest.raises(BudgetError):
+        pulse_budget.clock_to_q(TYPICAL, tmp_path / "run", netlists(tmp_path / "netlists"), line(200.0),
+                                q_wire_ff=wire)
+    deck = (tmp_path / "run" / "deck.sp").read_text()
+    assert re.findall(r"^cwire.*$", deck, re.MULTILINE) == expected
+
+
 # NETLISTS
 
 def test_missing_extracted_netlist_fails(tmp_path):
@@ -409,12 +420,17 @@ def garble(record, change):
         record["cross_check"]["corner"] = "nokit"
     elif change == "no pl_lat_1 write":
         del figures["least_write_ps"]["pl_lat_1"]
+    elif change == "no loop":
+        del figures["budget"]["loop_ps"]
+    elif change == "negative wire":
+        record["q_wire_ff"] = -1.0
     return record
 
 
 @pytest.mark.parametrize("change", ["no corner", "corners out of order", "short commit", "other command",
                                     "no hold edge", "text figure", "no margin", "no width", "runt as text",
-                                    "no cross-check", "cross-check of nokit", "no pl_lat_1 write"])
+                                    "no cross-check", "cross-check of nokit", "no pl_lat_1 write", "no loop",
+                                    "negative wire"])
 def test_garbled_record_fails(tmp_path, change):
     path = record_file(tmp_path)
     path.write_text(json.dumps(garble(json.loads(path.read_text()), change)))

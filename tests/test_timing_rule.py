@@ -77,6 +77,25 @@ def test_one_ps_past_the_window_fails_alone():
     assert result.broken == ["window"]
 
 
+def test_even_phases_leave_no_spacing_error():
+    result = judged()
+    for gap in result.gaps:
+        assert timing_rule.split(result, gap) == {"paper_ps": 0.0, "spacing_error_ps": 0.0, "cells_ps": 0.0}
+
+
+def test_a_late_phase_moves_the_miss_into_the_spacing():
+    late = values()
+    for stage in ("bit2",):
+        late["pulses"][stage] = [start + 10.0 for start in late["pulses"][stage]]
+    stages, phases = timing_rule.chain(small_chain())
+    result = timing_rule.judge(stages, phases, timing_rule.measured(late))
+    parts = [timing_rule.split(result, gap) for gap in result.gaps]
+    # bit2 (phase 3) opens 10 ps late: its gap to bit3 (phase 2) grows, the one from bit1 shrinks
+    assert parts[0] == {"paper_ps": -10.0, "spacing_error_ps": 10.0, "cells_ps": 0.0}
+    assert parts[1] == {"paper_ps": 10.0, "spacing_error_ps": -10.0, "cells_ps": 0.0}
+    assert "paper margin -10.0 ps = cells 0.0 ps - spacing error 10.0 ps" in timing_rule.report(result)
+
+
 def test_a_late_upstream_pulse_narrows_no_gap_but_an_early_one_does():
     early = values()
     early["pulses"]["bit1"][0] -= 5

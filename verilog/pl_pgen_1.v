@@ -7,7 +7,7 @@ module pl_pgen_1 (CLK, P);
   output P;
 
   // Typical pulse width at the pin, CLK-to-P fall less rise
-  parameter real WIDTH = 0.191009;
+  parameter real WIDTH = 0.174061;
 
   reg late;
   initial late = 1'b0;
@@ -16,7 +16,7 @@ module pl_pgen_1 (CLK, P);
   assign P = CLK & ~late;
 
   specify
-    (posedge CLK => (P +: 1'b1)) = (0.250483, 0.441492);
+    (posedge CLK => (P +: 1'b1)) = (0.245598, 0.419659);
   endspecify
 endmodule
 `endcelldefine

@@ -70,8 +70,9 @@ class Deck:
     def vdd(self):
         return spice.CORNERS[self.corner][1]
 
-    def instance(self, sources, loads=None):
-        """One instance; sources maps input ports to Ramp, loads maps outputs to pF."""
+    def instance(self, sources, loads=None, internal=()):
+        """One instance; sources maps input ports to Ramp, loads maps outputs to pF, and internal
+        names nets inside the cell to be watched as well."""
         index = self.count
         self.count += 1
         nodes = []
@@ -91,6 +92,7 @@ class Deck:
             self.lines.append(f"c{port.lower()}{index} {port.lower()}{index} 0 {farads:.6g}p")
         self.probes += [f"v({port.lower()}{index})" for port in self.ports if port not in ("VDD", "VSS")]
         self.probes.append(f"i(vdd{index})")
+        self.probes += [f"v(x{index}.{node})" for node in internal]
         return index
 
     def text(self, stop_ns, netlist_path, max_step_ns=None):
@@ -129,6 +131,9 @@ class Probe:
 
     def voltage(self, port, index):
         return self.waves[f"v({port.lower()}{index})"]
+
+    def internal(self, node, index):
+        return self.waves[f"v(x{index}.{node})"]
 
     def current(self, source):
         return self.waves[f"i({source})"]

@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -13,10 +14,11 @@ CONSTRAINT_SLEWS = (0.01, 0.15, 1.0)
 
 # TIMELINE (ns)
 SETTLE = 1.5             # after a ramp, for the output and the supply current to settle
-READ_SETTLE = 1.0        # after the last ramp of a constraint trial, before Q is read
+READ_SETTLE = 1.0        # after the last ramp of a constraint trial, before Q and the storage nodes are read
 CONSTRAINT_LOAD = min(LOADS)
 QUIET = 0.3              # Q has settled into its first level by then
 GLITCH = 0.4             # share of the swing that Q may move and still count as kept
+SETTLED = 0.1            # share of the swing within which Q or a storage node counts as at its level
 CONSTRAINT_STEP = 0.02   # largest internal step of the constraint trials
 CAP_SLEW = 2             # slew index whose run gives the pin capacitance
 BRACKETS = {"setup": (-1.0, 2.0), "hold": (-2.0, 1.0), "mpw": (0.0, 2.0)}
@@ -255,11 +257,33 @@ def constraint_sources(vdd, name, data_slew, pulse_slew, value):
     return {"D": data, "P": pulse}, read_at, target
 
 
+def outcome(target, final, swing, copies, vdd):
+    """1 if Q and every storage node took the new level, 0 if they all kept the old one, else None.
+
+    Each storage node holds the complement of Q. It may dip while P closes, as long as it returns,
+    so only Q has a limit on its swing."""
+    values = [final, swing, *copies]
+    if not copies or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise LatchError(f"trial read without a level: Q {final}, swing {swing}, storage nodes {copies}")
+
+    def settled(value, level):
+        return abs(value - level * vdd) < SETTLED * vdd
+
+    if settled(final, target) and all(settled(copy, 1 - target) for copy in copies):
+        return 1
+    if settled(final, 1 - target) and swing < GLITCH * vdd and all(settled(copy, target) for copy in copies):
+        return 0
+    return None
+
+
 def constraint_trials(cell, corner, root, path):
-    """A trial evaluator for grid_search that also keeps the outcome of every trial:
-    1 (Q took the new level), 0 (Q kept the old one) or None (Q was still between)."""
+    """A trial evaluator for grid_search that also keeps the outcome of every trial: 1 (Q and
+    every storage node took the new level), 0 (all kept the old one) or None (between).
+
+    The voter of tplat_1 hides one copy that missed, so every storage node is read, not Q alone."""
     vdd = spice.CORNERS[corner][1]
     names = ports(path, cell)
+    storage = storage_nodes(path, cell)
     outcomes = {}
     counter = [0]
 
@@ -285,41 +309,37 @@ def constraint_trials(cell, corner, root, path):
         finals = {}
         for part, members in enumerate(groups):
             deck = Deck(cell, corner, names, f"{cell} setup, hold and pulse width trials")
-            placed = {index: deck.instance(planned[index][1], {"Q": CONSTRAINT_LOAD}) for index in members}
+            placed = {index: deck.instance(planned[index][1], {"Q": CONSTRAINT_LOAD}, storage) for index in members}
             stop = max(planned[index][0] for index in members) + 0.05
             probe = deck.run(stop, Path(root) / f"round{counter[0]:02d}.{part}", path, CONSTRAINT_STEP)
             for index in members:
+                read_at = planned[index][0]
                 output = probe.voltage("Q", placed[index])
                 old = (1 - planned[index][2]) * vdd
                 swing = max(abs(level - old) for moment, level in zip(probe.time, output)
-                            if QUIET <= moment <= planned[index][0])
-                finals[index] = (measure.value_at(probe.time, output, planned[index][0]), swing)
+                            if QUIET <= moment <= read_at)
+                copies = [measure.value_at(probe.time, probe.internal(node, placed[index]), read_at)
+                          for node in storage]
+                finals[index] = (measure.value_at(probe.time, output, read_at), swing, copies)
         counter[0] += 1
 
         taken = []
         for index, (key, value) in enumerate(trials):
-            target = planned[index][2]
-            final, swing = finals[index]
-            if abs(final - target * vdd) < 0.1 * vdd:
-                outcome = 1
-            elif abs(final - (1 - target) * vdd) < 0.1 * vdd and swing < GLITCH * vdd:
-                outcome = 0
-            else:
-                outcome = None
-            outcomes[key, value] = outcome
-            taken.append(outcome == 1)
+            found = outcome(planned[index][2], *finals[index], vdd)
+            outcomes[key, value] = found
+            taken.append(found == 1)
         return taken
 
     return evaluate, outcomes, counter
 
 
 def hold_from(kept_leads, setup):
-    """Hold from the leads at which Q kept its level: the largest, negated, if it lies next to setup."""
+    """Hold from the leads at which the latch kept its level: the largest, negated, if it lies next to setup."""
     if not kept_leads:
         return None
     lead = max(kept_leads)
     if lead >= setup:
-        raise LatchError(f"Q kept its level at a lead of {lead} ns, past the setup of {setup} ns")
+        raise LatchError(f"the latch kept its level at a lead of {lead} ns, past the setup of {setup} ns")
     return -lead if setup - lead <= 2 * STOP_NS else None
 
 
@@ -333,10 +353,10 @@ def widest(widths):
 def constraints(cell, corner, root, path):
     """Setup, hold and least pulse width, in ns.
 
-    Setup is the least lead of D over P's closing edge that Q takes. Hold is the least lag
-    at which Q keeps its old level: the largest lead at which the window search saw Q keep
-    it, negated, where that lead lies next to the setup point; a second search finds it
-    where Q was still between levels there."""
+    Setup is the least lead of D over P's closing edge that Q and every storage node take.
+    Hold is the least lag at which they all keep the old level: the largest lead at which
+    the window search saw them keep it, negated, where that lead lies next to the setup
+    point; a second search finds it where they were still between levels there."""
     evaluate, outcomes, counter = constraint_trials(cell, corner, root, path)
     size = range(len(CONSTRAINT_SLEWS))
     keys = [(f"window_{edge}", i, j) for edge in ("rise", "fall") for i in size for j in size]

@@ -234,8 +234,9 @@ def judged(kind, target, final, swing, copies, vdd):
     return kept(target, final, swing, vdd) and stored
 
 
-def clock_to_q(corner, folder, netlists, line, max_step=MAX_STEP):
-    """P to Q (ps) and Q's 20-80 % slew (ps) of tplat_1 into one tplat_1 D input, both Q edges."""
+def clock_to_q(corner, folder, netlists, line, max_step=MAX_STEP, q_wire_ff=0.0):
+    """P to Q (ps) and Q's 20-80 % slew (ps) of tplat_1 into one tplat_1 D input and q_wire_ff of
+    wiring, both Q edges."""
     vdd = spice.CORNERS[corner][1]
     rise, fall, width = shape(line)
     bench = Bench(corner, f"{LATCH} P to Q with the far pulse", netlists)
@@ -244,6 +245,8 @@ def clock_to_q(corner, folder, netlists, line, max_step=MAX_STEP):
         bench.drive(f"p_{edge}", latch_pulse(vdd, width, rise, fall))
         bench.place(f"launch_{edge}", LATCH, {"D": f"d_{edge}", "P": f"p_{edge}", "Q": f"q_{edge}"})
         bench.place(f"next_{edge}", LATCH, {"D": f"q_{edge}", "P": "0", "Q": f"next_{edge}"})
+        if q_wire_ff > 0:
+            bench.lines.append(f"cwire_{edge} q_{edge} 0 {q_wire_ff:g}f")
         bench.watch(f"p_{edge}", f"q_{edge}")
     stop = trial_stop(width, rise, fall)
     trace = bench.run(stop, folder, max_step)
@@ -347,6 +350,7 @@ def budget(width, writes_ps, clock_to_q_ps, hold_ps, frequency_mhz=FREQUENCY_MHZ
         "t_cq_ps": launch,
         "t_cq_min_ps": launch_min,
         "t_hold_ps": hold,
+        "loop_ps": loop,
         "window_ps": {"low": least_write, "paper": paper_top, "exact": exact_top},
         "margin_ps": {"write": width - least_write, "paper": paper_top - width, "exact": exact_top - width},
         "paper_fmax_mhz": 1e6 / (phases * loop),
@@ -397,13 +401,13 @@ def judge(corners, cross, expected=tuple(spice.CORNERS)):
 
 # CORNER
 
-def corner_figures(corner, root, netlists, max_step=MAX_STEP):
+def corner_figures(corner, root, netlists, max_step=MAX_STEP, q_wire_ff=0.0):
     began = monotonic()
     folder = Path(root) / corner
     line = line_run(corner, folder / "line", netlists, max_step)
     figures = {"line": line}
     if not line["runt"]:
-        delays, slews = clock_to_q(corner, folder / "launch", netlists, line, max_step)
+        delays, slews = clock_to_q(corner, folder / "launch", netlists, line, max_step, q_wire_ff)
         writes, holds = searches(corner, folder / "search", netlists, line, slews, max_step)
         figures.update({
             "least_write_ps": writes,
@@ -479,6 +483,8 @@ def read_record(path):
     for key in ("frequency_mhz", "phases", "max_step_ps"):
         if not study_record.is_number(field(record, key, key)) or record[key] <= 0:
             raise BudgetError(f"{path}: {key} is not a positive number")
+    if not study_record.is_number(field(record, "q_wire_ff", "q_wire_ff")) or record["q_wire_ff"] < 0:
+        raise BudgetError(f"{path}: q_wire_ff is not a number of at least 0")
     corners = field(record, "corners", "corners")
     if not isinstance(corners, dict) or list(corners) != list(spice.CORNERS):
         raise BudgetError(f"{path}: corners must be {', '.join(spice.CORNERS)}, in that order")
@@ -504,7 +510,7 @@ def read_record(path):
         plan = field(figures, "budget", f"{corner} budget")
         numbers(plan, "window_ps", ("low", "paper", "exact"), f"{corner} window_ps")
         numbers(plan, "margin_ps", MARGINS, f"{corner} margin_ps")
-        for key in ("slot_ps", "t_cq_ps", "t_cq_min_ps", "t_hold_ps", "paper_fmax_mhz"):
+        for key in ("slot_ps", "t_cq_ps", "t_cq_min_ps", "t_hold_ps", "loop_ps", "paper_fmax_mhz"):
             if not study_record.is_number(field(plan, key, f"{corner} budget {key}")):
                 raise BudgetError(f"{path}: {corner} budget {key} is not a number")
     cross = field(record, "cross_check", "cross_check")
@@ -530,7 +536,8 @@ def worst_corners(corners):
     return picked
 
 
-def write_record(path, command, commit, uncommitted, corners, cross, netlists, failures, max_step=MAX_STEP):
+def write_record(path, command, commit, uncommitted, corners, cross, netlists, failures, max_step=MAX_STEP,
+                 q_wire_ff=0.0):
     record = {
         "generated": f"by {COMMAND}; do not edit",
         "command": command,
@@ -539,6 +546,7 @@ def write_record(path, command, commit, uncommitted, corners, cross, netlists, f
         "frequency_mhz": FREQUENCY_MHZ,
         "phases": PHASES,
         "max_step_ps": max_step * 1e3,
+        "q_wire_ff": q_wire_ff,
         "netlists": {cell: {"sha256": study_record.digest(netlist_path)} for cell, netlist_path in netlists.items()},
         "corners": {corner: corners[corner] for corner in spice.CORNERS},
         "worst": worst_corners(corners),
@@ -552,8 +560,8 @@ def write_record(path, command, commit, uncommitted, corners, cross, netlists, f
 
 ROWS = ("Width at the far latch (ps)", "CLK to far P (ps)", "Far rise / fall, 20-80 % (ps)", "Peak (share of vdd)",
         f"{LATCH} least write 0 / 1 (ps)", f"{SINGLE} least write 0 / 1 (ps)", "t_CQ, Q rise / fall (ps)",
-        "t_hold, D rise / fall (ps)", "Tp window, paper (ps)", "Tp window, exact (ps)", "Margin over least write (ps)",
-        "Margin under paper top (ps)", "Margin under exact top (ps)", "Highest clock, paper's rule (MHz)",
+        "t_hold, D rise / fall (ps)", "Tp + t_CQ + t_hold (ps)", "Tp window, paper (ps)", "Tp window, exact (ps)",
+        "Margin over least write (ps)", "Margin under paper top (ps)", "Margin under exact top (ps)", "Highest clock, paper's rule (MHz)",
         "Run time (s)")
 
 
@@ -571,6 +579,7 @@ def column(figures):
     return [f"{line['width_ps']:.0f}", f"{line['delay_ps']:.0f}", pair(line, "rise_ps", "fall_ps"),
             f"{line['peak_share']:.2f}", pair(figures["least_write_ps"][LATCH], "0", "1"),
             pair(figures["least_write_ps"][SINGLE], "0", "1"), pair(figures["clock_to_q_ps"]), pair(figures["hold_ps"]),
+            f"{plan['loop_ps']:.0f}",
             f"{window['low']:.0f} to {window['paper']:.0f}", f"{window['low']:.0f} to {window['exact']:.0f}",
             f"{margin['write']:.0f}", f"{margin['paper']:.0f}", f"{margin['exact']:.0f}",
             f"{plan['paper_fmax_mhz']:.0f}", f"{figures['seconds']:.0f}"]
@@ -591,12 +600,16 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     parser.add_argument("--corners", nargs="*", default=list(spice.CORNERS), choices=list(spice.CORNERS))
     parser.add_argument("--max-step-ps", type=float, default=MAX_STEP * 1e3)
+    parser.add_argument("--q-wire-ff", type=float, default=0.0,
+                        help="wiring capacitance on the launching Q, besides one tplat_1 D input")
     parser.add_argument("--extracted", default=str(ROOT / EXTRACTED), help="folder of the extracted netlists")
     parser.add_argument("--cells", default=str(CELLS), help="folder of the schematics for the cross-check")
     parser.add_argument("--record", help="write the figures and their provenance to this JSON file")
     arguments = parser.parse_args(given)
     if arguments.max_step_ps <= 0:
         parser.error("--max-step-ps must be positive")
+    if arguments.q_wire_ff < 0:
+        parser.error("--q-wire-ff must not be negative")
     max_step = arguments.max_step_ps * 1e-3
     if arguments.record and arguments.corners != list(spice.CORNERS):
         parser.error("a record needs every corner")
@@ -611,7 +624,7 @@ def main(argv=None):
             cross_job = None
             if CROSS_CORNER in arguments.corners:
                 cross_job = pool.submit(schematic_width, CROSS_CORNER, root, arguments.cells, max_step)
-            jobs = {corner: pool.submit(corner_figures, corner, root, netlists, max_step)
+            jobs = {corner: pool.submit(corner_figures, corner, root, netlists, max_step, arguments.q_wire_ff)
                     for corner in arguments.corners}
             corners = {corner: job.result() for corner, job in jobs.items()}
             cross = None
@@ -646,7 +659,7 @@ def main(argv=None):
             raise SystemExit("HEAD moved during the run; run the study again")
         sources = netlists | {f"{cell}.cdl": path for cell, path in schematics.items()}
         written = write_record(arguments.record, command, commit, uncommitted, corners, cross, sources, failures,
-                               max_step)
+                               max_step, arguments.q_wire_ff)
         print(f"wrote {written}")
     print(f"ran in {monotonic() - began:.1f} s", file=sys.stderr)
     if failures:
