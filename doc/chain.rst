@@ -175,15 +175,19 @@ The ``rule`` bench (``benches/rule.py``) runs the extracted block for two
 cycles at each corner, with every stage starting from alternate bits so that
 each stage turns on every pulse. It reads the pulse of each phase at half VDD
 and the P-to-Q delay of every stage in the second cycle, at steps of at most
-10 ps. The bench of commit b2aa6ae, run by hand at 5 ps steps with signoff's
+10 ps. The bench of commit b2aa6ae, run at 5 ps steps with signoff's
 environment, gave least gaps up to 2.4 ps larger (slow). The hold comes from
 our Liberty of ``tplat_1`` at each stage's D and P slews, the largest of both
-D edges. t_CQ here is 171 to 204 ps at typical and 276 to 333 ps at slow. The
-P-to-Q tables of ``tplat_1`` in ``lib/nipla_<corner>.lib`` of commit e6ef97e,
-read by hand at 45 ps (typical) and 70 ps (slow) of P slew and 10 to 15 fF,
-give 165 to 191 ps and 269 to 313 ps.
+D edges. Since commit ded38b0 that Liberty judges the hold at all three
+storage nodes (characterisation note).
 
-``signoff run signoff/nipla.toml`` on commit e6ef97e:
+For each gap the checker also splits the paper's margin into what the cells
+leave and what the phase timing takes. With even phases every spacing is T/k,
+so T/k - Tp - (t_CQ + t_hold) is the part of the cells, and T/k less the
+measured spacing from the start of one phase to the start of the next is the
+spacing error. The paper's margin of the gap is the first less the second.
+
+``signoff run signoff/nipla.toml`` on commit ded38b0:
 
 .. list-table::
    :header-rows: 1
@@ -194,68 +198,73 @@ give 165 to 191 ps and 269 to 313 ps.
      - slow_1p08V_125C
      - fast_1p32V_m40C
    * - Phase 1 rise after CLK, then phases 2, 3, 4
-     - 242, 561, 922, 1223
-     - 381, 901, 1482, 1975
-     - 168, 373, 612, 808
+     - 234, 565, 895, 1205
+     - 366, 906, 1445, 1952
+     - 162, 376, 590, 792
    * - Widest pulse
-     - 188.0
-     - 305.3
-     - 116.1
-   * - Least gap, phase 1 closing to phase 2
-     - 130.9
-     - 216.2
-     - 89.7
-   * - Least gap, phase 2 to phase 3
-     - 173.5
-     - 276.0
-     - 122.5
-   * - Least gap, phase 3 to phase 4
-     - 113.9
-     - 189.2
-     - 80.7
-   * - Least gap, phase 4 to the next phase 1
-     - 833.1
-     - 102.9
-     - 1245.3
+     - 175.5
+     - 275.4
+     - 117.8
    * - t_CQ, slowest / fastest stage
-     - 203.9 / 170.9
-     - 333.0 / 275.9
-     - 130.9 / 111.6
-   * - t_hold
-     - -88.1
-     - -142.8
-     - -53.6
+     - 195.7 / 163.4
+     - 322.2 / 263.6
+     - 124.1 / 107.8
+   * - t_hold, all copies
+     - -84.5
+     - -137.9
+     - -50.4
+   * - Gap, phase 1 closing to phase 2: margin = cells - spacing error
+     - 51.2 = 220.0 - 168.8
+     - 91.7 = 51.3 + 40.4
+     - 26.4 = 312.5 - 286.1
+   * - Gap, phase 2 to phase 3
+     - 43.2 = 213.2 - 170.0
+     - 79.1 = 40.3 + 38.9
+     - 22.9 = 308.5 - 285.6
+   * - Gap, phase 3 to phase 4
+     - 24.1 = 214.5 - 190.4
+     - 48.9 = 41.9 + 7.1
+     - 10.9 = 309.3 - 298.4
+   * - Gap, phase 4 to the next phase 1
+     - 745.5 = 216.3 + 529.2
+     - -40.8 = 45.5 - 86.3
+     - 1180.5 = 310.4 + 870.1
    * - Margin to the paper's left bound
-     - -1.9
-     - -87.3
-     - 3.3
+     - 24.1
+     - -40.8
+     - 10.9
    * - Margin to the exact race bound
-     - 372.9
-     - 521.6
-     - 245.9
+     - 383.2
+     - 545.0
+     - 242.8
    * - Margin of the window
-     - 196.2
-     - 4.5
-     - 306.6
+     - 213.2
+     - 40.3
+     - 308.5
    * - ``rule.violations``
-     - 1
+     - 0
      - 1
      - 0
 
-The paper's left bound is missed at typical and slow, so ``timing_rule``
-stays on the pending list. At slow the routed delay chain spaces the phases
-520, 581 and 493 ps apart against 500 ps wanted, which leaves 103 ps from the
-end of phase 4 to the next phase 1. The Liberty estimate was 478, 543 and
-467 ps, so the routed chain is 6 to 9 % slower. A better choice would help
-little. At slow the widest pulse and the paper's gap leave 4.5 ps in each
-quarter period, so every spacing would have to lie within about 5 ps of
-500 ps. The spacings at typical and fast are 0.61 and 0.39 of those at slow,
-and so are the spacings that the bound asks there, so no corner gives room
-that slow lacks.
+On commit e6ef97e, with the delay-chain generator and the hold judged at Q,
+the paper's margin was -1.9, -87.3 and 3.3 ps. The replica generator and the
+sharper P edges now leave 40 to 51 ps in every gap at slow on the cells'
+side, so the whole remaining miss at slow is spacing. The routed delay cells
+space the phases 540, 539 and 507 ps apart against 500 ps, and the wrap from
+phase 4 back to phase 1 gets 86 ps less than T/k. At typical and fast the
+phases lie much closer together than T/k, and the wrap takes the rest of the
+period, so their least gaps are those inside the cycle.
 
-The exact race bound holds by 245 ps or more, and the chain bench shifts
-without error at every corner. The study note finds the first failing Delta
-by simulation and sets it beside both bounds.
+``timing_rule`` therefore stays on the pending list, failing at slow by
+40.8 ps. For the paper's rule at slow, ``pl_phgen4_1`` must start each phase
+at least t_CQ + t_hold = 184 ps after the previous phase has fallen at every
+stage's P pin, the wrap included. Four pulses of 275 ps and four such gaps
+take 1838 ps of the 2000 ps period at slow, which leaves 162 ps for gap
+delays above that bound and for the spread along the lines. Evenly spaced
+phases, as the delay cells try to give, would need every spacing within
+40 ps of 500 ps, the least part that the cells leave. The exact race bound
+holds by 242 ps or more, and the chain bench shifts without error at every
+corner.
 
 Chain faults
 ------------

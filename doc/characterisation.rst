@@ -87,10 +87,12 @@ one pulse is split evenly between the two edges, because STA counts each edge
 once, and CLK's own falling edge carries the energy of the chain that it
 resets.
 
-The CLK slew stops at 0.4 ns. With a 1 ns CLK ramp at the fast corner, CLK and
-its delayed copy overlap for too short a time, and the pulse into 200 fF peaks
-at 0.71 of VDD, against 0.98 at 0.4 ns and 0.94 at 0.6 ns (``python -m
-nipla.study.char_settings`` on commit aeea887). The characteriser fails on any
+The CLK slew stops at 0.4 ns. With a 1 ns CLK ramp at the fast corner, the
+delay-chain generator's pulse into 200 fF peaked at 0.71 of VDD, against 0.98
+at 0.4 ns and 0.94 at 0.6 ns (``python -m nipla.study.char_settings`` on
+commit aeea887). The replica of the present generator opens with CLK itself,
+so its pulse grows wider with the CLK slew (pulse width note, section What
+tracks and what does not). The characteriser fails on any
 pulse that peaks below 0.9 of VDD or that is followed by more than 0.1 of VDD
 after CLK falls.
 
@@ -132,9 +134,21 @@ tplat_1
 
 ``tplat_1`` goes through the same runs as ``pl_lat_1``, with ``nipla.char.latch``
 and the same indices, constraint slews and pass rules. Q is the output of the
-voter, so the setup, hold and pulse width trials read the three copies through
-it. In the leakage run the ``.nodeset`` sets all three storage nodes (``qa``,
-``qb`` and ``qc``, each the complement of Q). A nodeset on a missing node is
+voter, which hides a copy that missed, so every setup, hold and pulse width
+trial also reads the three storage nodes (``qa``, ``qb`` and ``qc``, each the
+complement of Q) at the moment Q is read. A trial has taken D only when Q and
+every storage node lie within 10 % of their new rails, and has kept its level
+only when all of them lie within 10 % of the old ones and Q never moved by
+more than 40 % of the swing. ``pl_lat_1`` is judged at its single storage node
+in the same way. The copies of ``tplat_1`` are not alike: ``qa`` carries the
+most wiring and voter load, and in the fastest-slew trials at typical it is
+the last copy to take D. Judged at all three copies, setup and the least pulse
+width grow by up to 83 ps at slow, and the hold by up to 28 ps, against the
+same searches judged at Q (``make views`` on commit ded38b0 against commit
+07f05ff). Every hold of ``tplat_1`` then needs the second search, because the
+copies disagree between setup and hold.
+
+In the leakage run the ``.nodeset`` sets all three storage nodes. A nodeset on a missing node is
 dropped by ngspice without a word, so the characteriser fails when one of the
 three is not a net of the extracted netlist.
 

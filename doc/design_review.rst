@@ -292,9 +292,99 @@ Cases found by our own runs after the reviews, in the same form.
          under the paper's top at the slow corner (526 MHz) and 22 ps over the
          least write pulse at the fast corner, where the pulse peaks at 0.89
          of VDD.
-       * pending: ``timing_rule`` on the chain, with the checker (issue: The
-         chain at every corner: chain_shift, the timing rule and the chain
-         faults)
+       * The generator now ends its pulse with a replica of one copy's write
+         (G1). ``python -m nipla.study.pulse_budget`` on commit ded38b0 gives
+         272 ps at the far latch at the slow corner and 459 ps for
+         Tp + t_CQ + t_hold, with all three copies judged (pulse width note,
+         section Results).
+       * ``timing_rule`` on the routed chain (chain note, section Timing rule)
+
+Review of the phase generator plan
+----------------------------------
+
+One reviewer, who had the requirements, the plan with the design note of
+``pl_phgen4_1`` and the measured chain and pulse notes, worked cases at the
+limits, under errors and across mode changes. The severities are the
+reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - The slow budget took t_hold = -143 ps from the Liberty of ``tplat_1``,
+       which was judged at Q. The rule-margin study found one copy flipping
+       56 ps above the bound built from it, so t_CQ + t_hold of all three
+       copies was estimated at 246 ps, and four spacings of 305 + 246 ps take
+       2204 ps of the 2000 ps period at the slow corner.
+     - high
+     - Setup, hold and least pulse width of ``tplat_1`` are judged at ``qa``,
+       ``qb`` and ``qc`` as well as at Q, in the Liberty and so in the rule
+       bench. The pulse of ``pl_pgen_1`` is ended by a replica of one copy's
+       write, so its width follows the latch's write time, and a stronger
+       voter was measured and not taken.
+     - * ``tests/test_char.py``: a copy that misses while Q does not sets
+         setup, hold and pulse width, with the copies in both orders.
+       * The all-copies hold of the Liberty at slow is -92 / -100 ps at the
+         fastest slews (D rise / fall), against -103 / -106 ps judged at Q
+         (``make views`` on commit ded38b0). Judged with the study's edges,
+         Tp + t_CQ + t_hold at slow is LOOP_SLOW ps against 500 ps (pulse
+         width note, section Results).
+       * ``timing_rule`` on the re-routed chain in ``signoff run`` on commit
+         CI_COMMIT (chain note, section Timing rule).
+   * - G2
+     - At the slow corner the last stage is on phase 3 and Q settles about
+       1705 ps after CLK. A ``setf`` that blocks a 380 ps glitch adds at
+       least that much, so Q settles after the next CLK edge, where the chain
+       bench and a downstream kit flip-flop read it.
+     - high
+     - The chain captures its output on the filtered clock, or its last
+       stage moves to an earlier phase, and the rule bench checks that Q
+       settles before the edge that reads it, through ``setf``.
+     - * pending: ``setf_1`` and ``setf_2`` and the chain's input stage
+         (pending row ``review2:C3``; no issue yet)
+   * - G3
+     - At slow the wrap is what four pulses and three gaps leave of the
+       period. One pulse former at the widest of 30 mismatch samples takes
+       22 ps, a 505 MHz clock takes the rest, and at 558 MHz phase 1 rises
+       before phase 4 falls, so the phases overlap.
+     - medium
+     - Phase 1 starts only after CLK has risen, phase 4 has fallen and a gap
+       has run. The datasheet states the highest clock at slow, with a bench
+       case just above it that must fail, and the rule bench runs with
+       mismatch samples at slow.
+     - * pending: ``pl_phgen4_1`` and its ``phgen`` bench (issue:
+         pl_phgen4_1, the four-phase non-overlap controller)
+       * pending: the rule under mismatch (issue: tmr_chain32 on
+         pl_phgen4_1)
+   * - G4
+     - At slow the far latch lies about 160 ohm and 172 fF from the driver,
+       so its P falls about 19 ps after the driver's. A gap timed from the
+       near end is 19 ps short at the far latch, and the rule bench on the
+       capacitance-only extraction, where the 11 latches share one P node,
+       cannot see it.
+     - medium
+     - Each phase starts from the fall of the previous line's far end,
+       brought back on a return wire. The chain is extracted with resistance
+       and each gap is measured at the two stages' own P pins.
+     - * pending: return pins of ``pl_phgen4_1`` (issue: pl_phgen4_1) and the
+         chain extracted with resistance (issue: tmr_chain32 on pl_phgen4_1)
+   * - G5
+     - A stand-in ``tplatv_1`` needs 273 ps at slow. With the fast-corner
+       write scaled by the latch's ratio, a pulse wide enough at fast is 343
+       to 358 ps at slow, above the 310 ps top, and with the all-copies hold
+       of G1 the slow window is empty.
+     - medium
+     - The feedback of ``tplatv_1`` is released while P is high, so a write
+       never fights the voter, and ``pgen_margin`` and the rule run on a
+       ``tplatv_1`` chain at all three corners.
+     - * pending: ``tplatv_1`` (pending rows ``brief:cell:tplatv_1`` and
+         ``review2:C2``; no issue yet)
 
 Where the brief does not hold
 -----------------------------
@@ -381,6 +471,8 @@ with the part on the pending list until the part is built.
        the write is judged at each copy's storage node, and that the mean less
        a sigma count derived from the longest supported chain stays at or
        above zero, besides the 30 samples of the specification.
-     - * pending: ``pgen_margin_mismatch`` with the write judged per copy
-         (issue: The chain at every corner: chain_shift, the timing rule and
-         the chain faults)
+     - * ``pgen_margin_mismatch`` (bench ``pgen``) judges the write at each
+         copy's storage node over 30 samples at slow (pulse width note,
+         section On the routed chain).
+       * pending: the mean less a sigma count derived from the longest chain
+         (pending row ``review2:C4``; no issue yet)

@@ -120,27 +120,34 @@ reach P on the U and route past the cell elsewhere.
 pl_pgen_1
 ---------
 
-``pl_pgen_1`` is 58 sites (27.84 um) wide. From left to right it holds the
+``pl_pgen_1`` is 73 sites (35.04 um) wide. From left to right it holds the
 input inverter, whose gate pad is the CLK pin, a three-finger buffer that
-makes ``clk_buf`` from ``clk_b``, a chain of five inverters, a three-finger
-buffer that makes ``late_b``, the pulse NAND and the 20-finger output
-inverter. Blocks are split by the 0.51 um break.
+makes ``clk_buf`` from ``clk_b``, the replica, a three-finger buffer that
+makes ``late_b`` from ``rep_b``, the pulse NAND and the 32-finger output
+inverter. Neighbouring blocks share a supply column where they can, and the
+0.51 um break separates the others.
 
-* ``clk_b`` leaves the input inverter on a straight strap. It reaches the
-  clock buffer through the gate poly at levels A and B, and the first chain
-  stage on a Metal1 line at level M that passes over the clock buffer. The
-  buffer's outputs therefore end at A and B, and its nMOS and pMOS outputs
-  meet on a Metal2 column at its last output.
-* Each chain output crosses the middle band through the poly of the next
-  gate, with pads at A and B, as in the earlier generator.
-* ``clk_buf`` runs on Metal2 at y = 2.45 from the clock buffer to the NAND,
-  and drops onto its clock gates, which are joined at level B. ``late_b``
-  reaches the late gates on level A.
-* The NAND holds three units. In each unit the nMOS row runs VSS, late,
+* The clock buffer is drawn with its output columns first, so that ``clk_b``
+  passes under the first output on poly bars at levels A and B, and CLK runs
+  over the buffer on level M to the replica. The buffer's outputs meet on
+  Metal2 at y = 0.90, and ``clk_buf`` runs on Metal2 at y = 2.45 to the NAND.
+* The replica starts on the clock buffer's last supply column. Its two load
+  gates are each drawn as two fingers (0.60 and 0.53 um nMOS, 0.98 and
+  0.78 um pMOS) whose sources and drains are the supply columns. Then come
+  the CLK gate of the 0.60 um nMOS and the reset pMOS, the split gate of the
+  0.15 um pass device over the first keeper pMOS, the second keeper pMOS and
+  the feedback inverter. Where a narrow device meets a wider one the Activ
+  steps 0.08 um beside the contacted column, and the gate keeps 0.29 um from
+  that column (Gat.d).
+* ``rep`` has about 4.1 um of Metal1 (levels M and A and two straps) and no
+  Metal2, because its wiring capacitance is part of the pulse width. The
+  extraction gives it 1.4 fF in all. ``rep_b`` lands on a pad in the break
+  and reaches the late buffer's gates on a poly bar at level B.
+* The NAND holds five units. In each unit the nMOS row runs VSS, late,
   middle, clock, out, clock, middle, late and VSS, so it holds two series
   pairs, and the pMOS row puts all four gates in parallel between VDD and
   the output. The output columns of both rows are joined on Metal2 at
-  y = 0.90 and 2.90, and a Metal2 bar at level A takes ``pulse_b`` to the
+  y = 0.90 and 2.90, and a Metal2 bar at level B takes ``pulse_b`` to the
   gate pad of the output inverter.
 * The output inverter uses straight straps, and its Metal1 line at level A is
   the P pin.
@@ -239,7 +246,7 @@ Cell sizes
 ----------
 
 The areas are the figure ``CELL.area_um2`` of
-``signoff run signoff/nipla.toml --only lvs`` on commit 061322b (``maj3_1`` and ``tplat_1`` on commit b968aab, ``pl_pgen_1`` on commit 50c8728). The kit's ``sg13g2_dlhq_1`` is
+``signoff run signoff/nipla.toml --only lvs`` on commit 061322b (``maj3_1`` and ``tplat_1`` on commit b968aab, ``pl_pgen_1`` on commit COMMIT_PGEN). The kit's ``sg13g2_dlhq_1`` is
 given for comparison.
 
 .. list-table::
@@ -255,9 +262,9 @@ given for comparison.
      - 5.28
      - 19.958
    * - ``pl_pgen_1``
-     - 58
-     - 27.84
-     - 105.235
+     - 73
+     - 35.04
+     - 132.451
    * - ``maj3_1``
      - 9
      - 4.32

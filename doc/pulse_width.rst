@@ -2,22 +2,58 @@ Pulse width of pl_pgen_1
 ========================
 
 ``pl_pgen_1`` makes one pulse on P for each rising edge of CLK. An input
-inverter makes ``clk_b``. One three-finger buffer turns it back into
-``clk_buf``, and a chain of five inverters followed by a second three-finger
-buffer makes ``late_b``, the inverted copy of CLK delayed by the chain. A NAND
-of ``clk_buf`` and ``late_b`` is low from the rising edge of ``clk_buf`` until
-``late_b`` falls, and it drives the 20-finger output inverter directly. The
-chain sets the width.
+inverter makes ``clk_b``, and a three-finger buffer turns it back into
+``clk_buf``. A NAND of ``clk_buf`` and ``late_b`` drives the 32-finger output
+inverter directly, so the pulse starts when ``clk_buf`` rises and ends when
+``late_b`` falls.
 
-The pulse is formed one stage before the phase line. In the earlier generator
-it was formed ahead of a taper of 2, 5 and 16 fingers and shrank at every
-stage of it, so a short pulse became a runt at the fast corner. Both inputs of
-the NAND now pass through the same kind of buffer with the same load, and only
-the output inverter lies between the NAND and the line.
+``late_b`` comes from a replica of one latch copy's write. While CLK is low a
+0.30 um pMOS holds the replica's storage node ``rep`` high. When CLK rises it
+opens a stack of a 0.60 um and a 0.15 um nMOS, which write ``rep`` low against
+a keeper of two 0.15 um pMOS. The keeper, the feedback inverter (0.30 and
+0.42 um) and the node's load are those of a ``tplat_1`` copy, and two MOS
+gates of 1.13 and 1.76 um stand for the voter inputs on the copy's storage
+node. Once ``rep`` has fallen through the feedback inverter's threshold,
+``rep_b`` rises, the late buffer pulls ``late_b`` down and the NAND ends the
+pulse. The quarter-width write device and the load gates set the width.
 
-The width must write the farthest latch on a loaded phase line and must leave
-room for the timing rule of the reference paper at the slow corner, so we set
-it from both and check the other corners.
+The width must write the farthest latch on a loaded phase line at every
+corner and must leave room for the timing rule of the reference paper at the
+slow corner. A fixed delay chain cannot do both well. The width of the
+delay-chain generator grew 2.75 times from the fast to the slow corner, while
+the least write pulse of ``tplat_1`` at the far latch grew 2.09 times
+(section Delay-chain generator). The replica puts a copy's own write into the
+width, so the width follows the latch more closely.
+
+What tracks and what does not
+-----------------------------
+
+* The replica writes its storage node through an nMOS against a pMOS keeper,
+  as a copy does when it takes a 1 on D, so its write time moves with
+  process, supply and temperature as the copy's does.
+* The gates around the replica (the clock and late buffers, the NAND and the
+  output inverter) and the RC of the phase line add delays that scale as gate
+  delays and do not track the latch.
+* The replica sees a sharp gate edge on CLK, while the far latch sees the
+  slower edges of the line. The replica writes only one level, while the
+  copies need both.
+* The replica is one small device. It does not see the mismatch of the far
+  latch, and its own mismatch moves the width of every pulse on its line.
+* The replica opens with CLK itself, so a slow CLK edge opens it before the
+  NAND fires and widens the pulse. Into 120 fF at typical the width (CLK to
+  P falling less CLK to P rising in the Liberty of commit ded38b0) is 171 ps
+  at a CLK slew of 0.01 ns, 170 ps at 0.1 ns, 182 ps at 0.2 ns and 230 ps at
+  0.4 ns, the largest slew of the Liberty. A replica opened by ``clk_buf``, or
+  by an inverter after ``clk_b``, made the width grow more from the fast to the
+  slow corner in trial runs on the schematic that are not kept, so the
+  replica takes CLK.
+
+The width at the far latch grows 2.37 times from the fast to the slow corner,
+against 2.75 for the delay-chain generator, and the least write pulse of
+``tplat_1`` grows 2.23 times (Results below). A ratio near 2.2 with a margin of
+25 ps at the fast corner would put the slow width near 230 ps. With 2.37 the
+width was set so that the pulse reaches 0.95 of VDD at the far latch at the
+fast corner, where the width is 115 ps, and the slow width is then 272 ps.
 
 Phase line model
 ----------------
@@ -42,10 +78,13 @@ Timing rule
 The rule of the reference paper is t_CQ + t_hold <= Delta <= T_clk/k - Tp.
 Delta is the gap from the end of one phase pulse to the start of the next,
 t_CQ the P-to-Q delay of the launching ``tplat_1`` and t_hold the hold of D
-after P falls. Tp therefore lies in a window, from the least write pulse of
-the far ``tplat_1`` up to T_clk/k - (t_CQ + t_hold). The exact race bound,
-Delta >= t_hold - t_CQ(min), gives a second top,
-T_clk/k - (t_hold - t_CQ(min)). At 500 MHz with k = 4, T_clk/k is 500 ps.
+after P falls. With evenly spaced phases Delta is T_clk/k - Tp, so the rule
+asks Tp + t_CQ + t_hold <= T_clk/k, and Tp lies in a window from the least
+write pulse of the far ``tplat_1`` up to T_clk/k - (t_CQ + t_hold). The exact
+race bound, Delta >= t_hold - t_CQ(min), gives a second top,
+T_clk/k - (t_hold - t_CQ(min)). At 500 MHz with k = 4, T_clk/k is 500 ps. We
+keep 30 ps of it for the spacing error of the phases, so the budget is
+Tp + t_CQ + t_hold <= 470 ps at the slow corner.
 
 ``python -m nipla.study.pulse_budget`` measures every term at each corner:
 
@@ -56,17 +95,18 @@ T_clk/k - (t_hold - t_CQ(min)). At 500 MHz with k = 4, T_clk/k is 500 ps.
   opposite one, and the larger width is kept. ``pl_lat_1`` is measured the
   same way for reference.
 * t_CQ runs from P rising to Q at 50 %, with the far end's pulse on P. Q
-  drives the D input of a second ``tplat_1`` here and in every other trial.
-  The slower Q edge enters the paper's bound and the faster one the exact
-  bound.
-* t_hold is the least lag of D behind the 50 % point of P's fall at which Q
-  keeps its old level, judged as in the characterisation note. D is a
-  straight ramp with the 20-80 % slew of the launching Q, and the larger of
-  the two D edges is kept.
+  drives the D input of a second ``tplat_1`` and the routing of the most
+  loaded Q net of the routed ``tmr_chain32`` (``--q-wire-ff``). The slower Q
+  edge enters the paper's bound and the faster one the exact bound.
+* t_hold is the least lag of D behind the 50 % point of P's fall at which the
+  latch keeps its old level. D is a straight ramp with the 20-80 % slew of the
+  launching Q, and the larger of the two D edges is kept.
 
-A write counts only when all three storage nodes (``qa``, ``qb`` and ``qc``)
-have taken the new level, and a hold only when all three have kept the old
-one, because the voter hides a single copy that missed.
+A write counts only when Q and all three storage nodes (``qa``, ``qb`` and
+``qc``) have taken the new level, and a hold only when all of them have kept
+the old one, because the voter hides a single copy that missed. The
+characteriser judges the Liberty's setup, hold and pulse width the same way
+(characterisation note).
 
 Every search is a bisection that stops at 2 ps. The study fails when a margin
 is negative, when the far pulse stays below 80 % of VDD (a runt), or when the
@@ -77,8 +117,12 @@ of 2 ps moved no figure by more than 1 ps.
 Results
 -------
 
-``python -m nipla.study.pulse_budget --jobs 4 --record doc/pulse_budget.json``
-on commit 29a2aa3, which wrote ``doc/pulse_budget.json``:
+``python -m nipla.study.pulse_budget --jobs 4 --q-wire-ff 5.83 --record
+doc/pulse_budget.json`` on commit ded38b0, which wrote ``doc/pulse_budget.json``.
+The 5.83 fF are the routing on ``bit13_q``, the most loaded Q net of the
+routed chain of the same commit, besides the Q and D wiring that the
+extracted ``tplat_1`` carries (``python -m nipla.study.launch`` on the same
+commit, comparison note, section Launching stage).
 
 .. list-table::
    :header-rows: 1
@@ -88,76 +132,73 @@ on commit 29a2aa3, which wrote ``doc/pulse_budget.json``:
      - typ_1p20V_25C
      - slow_1p08V_125C
      - fast_1p32V_m40C
-   * - Width at the far latch (ps)
-     - 184
-     - 303
-     - 110
+   * - Width at the far latch, Tp (ps)
+     - 173
+     - 272
+     - 115
    * - CLK to far P (ps)
-     - 246
-     - 393
-     - 167
+     - 245
+     - 389
+     - 165
    * - Far rise / fall, 20-80 % (ps)
-     - 85 / 67
-     - 113 / 91
-     - 70 / 65
+     - 68 / 54
+     - 89 / 70
+     - 59 / 52
    * - Peak (share of VDD)
-     - 0.97
-     - 1.01
-     - 0.89
-   * - ``tplat_1`` least write 0 / 1 (ps)
-     - 118 / 116
-     - 184 / 173
-     - 80 / 88
+     - 0.99
+     - 1.02
+     - 0.95
+   * - ``tplat_1`` least write 0 / 1, all copies (ps)
+     - 111 / 103
+     - 176 / 154
+     - 75 / 79
    * - ``pl_lat_1`` least write 0 / 1 (ps)
-     - 97 / 107
-     - 150 / 161
-     - 68 / 80
+     - 88 / 95
+     - 134 / 141
+     - 63 / 71
    * - t_CQ, Q rise / fall (ps)
-     - 171 / 191
-     - 269 / 305
-     - 124 / 129
-   * - t_hold, D rise / fall (ps)
-     - -119 / -80
-     - -182 / -133
-     - -92 / -51
-   * - Window for Tp, paper's bound (ps)
-     - 118 to 389
-     - 184 to 327
-     - 88 to 422
+     - 185 / 206
+     - 292 / 335
+     - 128 / 137
+   * - t_hold, D rise / fall, all copies (ps)
+     - -127 / -90
+     - -197 / -148
+     - -88 / -55
+   * - Tp + t_CQ + t_hold (ps)
+     - 289
+     - 459
+     - 198
    * - Margin over the least write pulse (ps)
-     - 66
-     - 119
-     - 22
-   * - Margin under the paper's top (ps)
-     - 205
-     - 25
-     - 312
+     - 61
+     - 96
+     - 37
+   * - Margin under the paper's top, T_clk/k less the row above (ps)
+     - 211
+     - 41
+     - 302
+   * - Margin under the exact top (ps)
+     - 603
+     - 668
+     - 567
    * - Highest clock by the paper's rule (MHz)
-     - 849
-     - 526
-     - 1329
+     - 866
+     - 545
+     - 1264
 
-The width lies inside the window at every corner. The least margins are
-22 ps over the write pulse at the fast corner and 25 ps under the paper's top
-at the slow corner, where the rule holds up to 526 MHz. At the fast corner the
-far pulse peaks at 0.89 of VDD, above the 80 % that the study requires of a
-full pulse but short of the rail.
-
-t_hold is negative at every corner. A copy needs about as long to take a new
-value as its least write pulse, so a D edge that reaches the pass gate later
-than that before P closes is not taken. For the same reason t_hold - t_CQ(min)
-is about -400 ps at the slow corner, and the exact top (751, 902 and 675 ps)
-lies above T_clk/k at every corner. The phases never overlap (Delta >= 0), so
-for the chain the exact top is T_clk/k itself, 500 ps, which every corner
-meets.
+At the slow corner Tp + t_CQ + t_hold is 459 ps, inside the 470 ps of the
+budget, and the paper's rule holds up to 545 MHz. The width at the far latch
+is 272 ps there, 42 ps above the 230 ps that was the target for the slow
+corner. The budget closes all the same, because the hold of all three copies
+judged on the extracted cells at the far end's edges is -148 ps at slow,
+while the design review had estimated about -87 ps from the rule-margin
+study. The least margin over the write pulse is 37 ps at the fast corner,
+where the pulse peaks at 0.95 of VDD.
 
 As a second simulation of the width, the study runs the same line and loads
 at typical on the hand-written schematics of ``pl_pgen_1`` and ``tplat_1``
-and the kit's own ``sg13g2_inv_1`` netlist. That gives 181 ps against 184 ps
-extracted.
-
-A corner takes 148 to 165 s on one core. The three corners and the schematic
-run took 165 s with ``--jobs 4``.
+and the kit's own ``sg13g2_inv_1`` netlist. That gives 183 ps against 173 ps
+extracted. A corner took 200 to 216 s on one core, and the whole study
+218 s with ``--jobs 4``.
 
 On the routed chain
 -------------------
@@ -210,6 +251,60 @@ study above within 5 ps. With the "rc" extraction of the same block
 b2aa6ae run by hand at 5 ps steps with signoff's environment) the far latch
 lies 160 ohm from the generator and the margin at slow is 116.7 ps, against
 125.0 ps from the same bench on the capacitance-only netlist.
+
+Delay-chain generator
+---------------------
+
+Before the replica, ``pl_pgen_1`` (58 sites) set the width with a chain of
+five inverters and a three-finger buffer on the late input of a NAND of
+six series pairs, which drove a 20-finger output inverter. The same study on
+commit 29a2aa3, whose record that commit holds, judged the writes and holds at
+all three copies and loaded Q with one D input only:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - fast_1p32V_m40C
+   * - Width at the far latch, Tp (ps)
+     - 184
+     - 303
+     - 110
+   * - Peak (share of VDD)
+     - 0.97
+     - 1.01
+     - 0.89
+   * - ``tplat_1`` least write, larger level (ps)
+     - 118
+     - 184
+     - 88
+   * - t_CQ, slower Q edge, one D input (ps)
+     - 191
+     - 305
+     - 129
+   * - t_hold, larger D edge (ps)
+     - -80
+     - -133
+     - -51
+   * - Tp + t_CQ + t_hold (ps)
+     - 295
+     - 475
+     - 188
+   * - Highest clock by the paper's rule (MHz)
+     - 849
+     - 526
+     - 1329
+
+The replica generator narrows the slow pulse by 31 ps and widens the fast one
+by 5 ps. Its sharper edges (59 against 70 ps from 20 to 80 % at the fast
+corner) also shorten the least write pulse by 7 to 9 ps. It takes 73 sites
+against 58, for the wider NAND and output stage that the peak at the fast
+corner needs, and its CLK input carries 4.9 fF against 2.0 fF at typical in
+the Liberty of commits ded38b0 and 07f05ff, because CLK also drives the
+replica.
 
 Earlier generator
 -----------------

@@ -10,11 +10,14 @@ from nipla import spice
 from nipla.char.latch import SETTLE
 from nipla.study.latch_compare import (ENABLES, KIT_CELL, OWN_CELL, ROOT, StudyError, head_commit,
                                        read_record, require_clean)
+from nipla.study import launch
 from nipla.study import record as study_record
+from nipla.template import SITE_WIDTH
 
 COMMAND = "python -m nipla.study.comparison"
 KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 RECORD = "doc/comparison.json"
+LAUNCH_RECORD = "doc/launch.json"
 OUT = "doc/comparison.rst"
 
 # KIT REFERENCES (cell: count)
@@ -25,6 +28,29 @@ ROWS = (("tplat_1", KIT_BIT), (OWN_CELL, {KIT_CELL: 1}), ("maj3_1", KIT_VOTER))
 # A change to any of these between the record's commit and HEAD makes the record stale.
 LATCH_INPUTS = ("nipla/study/latch_compare.py", "nipla/char/bench.py", "nipla/char/measure.py",
                 "nipla/char/latch.py", "nipla/spice.py", "nipla/layout", "nipla/template.py", f"cells/{OWN_CELL}.cdl")
+LAUNCH_INPUTS = ("nipla/study/launch.py", "nipla/study/pulse_budget.py", f"cells/{launch.LATCH}.cdl",
+                 f"nipla/layout/{launch.LATCH}.py")
+
+# CELLS OF A CHAIN BIT (the chain's kit delay cells left out)
+GENERATOR = "pl_pgen_1"
+CHAIN_BITS = 32
+CHAIN_STAGES = 42
+CHAIN_GENERATORS = 4
+
+# A 1.5x or 2x voter needs a second mirror of the voter's columns. By a hand calculation at the
+# column pitches of nipla/layout/tplat_1.py the mirror is 2.995 um wide, so tplat_1 grows by 7 sites.
+MIRROR_WIDTH = 2.995
+WIDE_VOTER_SITES = 7
+
+# Delay-chain pl_pgen_1 of commit 07f05ff, 58 sites
+PREVIOUS_GENERATOR_COMMIT = "07f05ff"
+PREVIOUS_GENERATOR_WIDTH = 27.84       # um
+
+# LAUNCHING STAGE
+SPLIT_LOADS = {"none": "no load", "one_d": "one D", "one_d_routing": "one D and routing"}
+PARTS = {"write": "Copies' write (second storage node at half of VDD)", "voter": "Voter on its own",
+         "next_d": "Next stage's D input", "routing": "Q routing"}
+PARTS_TOLERANCE = 0.01                  # ps between the parts' sum and t_CQ
 
 SIZE = re.compile(r"SIZE\s+(\d+(?:\.\d+)?)\s+BY\s+(\d+(?:\.\d+)?)\s*;")
 
@@ -85,12 +111,17 @@ def macro_sizes(path):
     return sizes
 
 
-def macro_area(path, cell):
-    """Area in um2 of one macro of a LEF file."""
+def macro_size(path, cell):
+    """Width and height in um of one macro of a LEF file."""
     sizes = macro_sizes(path)
     if cell not in sizes:
         raise StudyError(f"{path}: no macro {cell}")
-    width, height = sizes[cell]
+    return sizes[cell]
+
+
+def macro_area(path, cell):
+    """Area in um2 of one macro of a LEF file."""
+    width, height = macro_size(path, cell)
     return round(width * height, 4)
 
 
@@ -105,15 +136,107 @@ def areas(lef_folder, kit_lef):
     return rows, kit
 
 
-# RECORD
+def bit_area(latch_area, generator_area):
+    return round((CHAIN_STAGES * latch_area + CHAIN_GENERATORS * generator_area) / CHAIN_BITS, 4)
 
-def require_fresh(record, root=ROOT):
+
+def chain_areas(lef_folder):
+    """Width of the present and the previous pulse generator, and the area per chain bit that each gives
+    with the voter as committed and with a wide voter."""
+    folder = Path(lef_folder)
+    latch_path = folder / f"{launch.LATCH}.lef"
+    latch_width, latch_height = macro_size(latch_path, launch.LATCH)
+    committed = macro_area(latch_path, launch.LATCH)
+    wide = round((latch_width + WIDE_VOTER_SITES * SITE_WIDTH) * latch_height, 4)
+
+    generator_path = folder / f"{GENERATOR}.lef"
+    generator_width, generator_height = macro_size(generator_path, GENERATOR)
+    generators = {"present": (generator_width, macro_area(generator_path, GENERATOR)),
+                  "previous": (PREVIOUS_GENERATOR_WIDTH, round(PREVIOUS_GENERATOR_WIDTH * generator_height, 4))}
+    return {key: {"width": width, "committed": bit_area(committed, area), "wide": bit_area(wide, area)}
+            for key, (width, area) in generators.items()}
+
+
+# RECORDS
+
+def require_fresh(record, root=ROOT, inputs=LATCH_INPUTS):
     """Refuse a record made before a change to the code or cell that it measured."""
-    changed = study_record.git(root, "diff", "--name-only", record["commit"], "HEAD", "--", *LATCH_INPUTS,
+    changed = study_record.git(root, "diff", "--name-only", record["commit"], "HEAD", "--", *inputs,
                                error=StudyError).split()
     if changed:
         raise StudyError(f"the record of commit {record['commit'][:7]} is stale: {', '.join(changed[:5])} "
-                         "changed since; run python -m nipla.study.latch_compare --record again")
+                         f"changed since; run {record['command']} again")
+
+
+def read_launch(path):
+    """The launch record, refused when its run was not on a clean commit or on a chain of another size."""
+    try:
+        record = launch.read_record(path)
+    except launch.LaunchError as error:
+        raise StudyError(str(error)) from None
+    if record["uncommitted"]:
+        raise StudyError(f"{path}: the run of commit {record['commit'][:7]} had uncommitted changes "
+                         f"({', '.join(record['uncommitted'][:5])}); run {record['command']} again on a clean tree")
+    stages = record["q_nets"]["stages"]
+    if stages != CHAIN_STAGES:
+        raise StudyError(f"{path}: the record's chain has {stages} stages, the area per bit counts {CHAIN_STAGES}")
+    return record
+
+
+# LAUNCH FIGURES
+
+def slower_edge(edges):
+    """The Q edge with the larger t_CQ; the rise wins a tie."""
+    return max(launch.EDGES, key=lambda edge: edges[edge]["t_cq_ps"])
+
+
+def launch_split(loads, where):
+    """Slower edge into one D and routing, its t_CQ, and the parts of it from the voter parts of the three loads."""
+    edge = slower_edge(loads["one_d_routing"])
+    voter = {load: loads[load][edge]["voter_ps"] for load in SPLIT_LOADS}
+    t_cq = loads["one_d_routing"][edge]["t_cq_ps"]
+    parts = {"write": loads["one_d_routing"][edge]["copy_write_ps"], "voter": voter["none"],
+             "next_d": voter["one_d"] - voter["none"], "routing": voter["one_d_routing"] - voter["one_d"]}
+    if abs(sum(parts.values()) - t_cq) > PARTS_TOLERANCE:
+        raise StudyError(f"{where}: copies' write and voter part add to {sum(parts.values()):.2f} ps, "
+                         f"not to the t_CQ of {t_cq:.2f} ps")
+    return edge, t_cq, parts
+
+
+def percent(value, base, where):
+    if base <= 0:
+        raise StudyError(f"{where}: a change against {base} needs a positive base")
+    return (value - base) / base * 100
+
+
+def voter_figures(voter, areas):
+    """t_CQ of the slower edge into one D and routing, larger least write and area per bit of each voter scale,
+    with the changes against scale 1; a scale above 1 takes the wide voter's area."""
+    found = {}
+    for name, figures in voter.items():
+        t_cq = max(figures["split"]["one_d_routing"][edge]["t_cq_ps"] for edge in launch.EDGES)
+        area = areas["committed"] if launch.SCALES[name] == 1 else areas["wide"]
+        found[name] = {"t_cq_ps": t_cq, "write_ps": max(figures["least_write_ps"].values()), "area": area}
+    base = found["1"]
+    for name, figures in found.items():
+        figures["t_cq_change"] = percent(figures["t_cq_ps"], base["t_cq_ps"], f"voter {name} t_CQ")
+        figures["write_change"] = figures["write_ps"] - base["write_ps"]
+        figures["area_change"] = percent(figures["area"], base["area"], f"voter {name} area per bit")
+    return found
+
+
+def decision(figures):
+    """One sentence that keeps the voter or takes the larger voter whose t_CQ gain beats its added area."""
+    larger = [name for name in figures if name != "1"]
+    best = min(larger, key=lambda name: figures[name]["t_cq_change"])
+    gain, area = -figures[best]["t_cq_change"], figures[best]["area_change"]
+    if gain <= 0:
+        return "We keep the voter at its size, because no larger voter shortens t_CQ at the slow corner."
+    if gain > area:
+        return (f"We take the {best}x voter, because it takes {gain:.1f} % off t_CQ at the slow corner, more "
+                f"than the {area:.1f} % that it adds to the area per bit.")
+    return (f"We keep the voter at its size, because the best of the larger voters, {best}x, takes {gain:.1f} % "
+            f"off t_CQ at the slow corner, no more than the {area:.1f} % that it adds to the area per bit.")
 
 
 # DOCUMENT
@@ -148,10 +271,84 @@ def paragraph(text):
     """Text filled to 78 columns without breaking an inline literal."""
     parts = re.split(r"(``.*?``)", text)
     kept = "".join(part.replace(" ", "\0") if part.startswith("``") else part for part in parts)
-    return [line.replace("\0", " ") for line in textwrap.wrap(kept, 78, break_on_hyphens=False)] + [""]
+    wrapped = textwrap.wrap(kept, 78, break_on_hyphens=False, break_long_words=False)
+    return [line.replace("\0", " ") for line in wrapped] + [""]
 
 
-def document(rows, kit, record, record_name, command, commit, kit_lef):
+def launch_section(record, record_name, chain, own_run):
+    """The section on the launching stage, from the launch record and the area per chain bit."""
+    latch = literal(launch.LATCH)
+    generator = literal(GENERATOR)
+    launch_run = f"{literal(record['command'])} on commit {record['commit'][:7]}"
+    nets = record["q_nets"]
+    corners = [corner for corner in spice.CORNERS if corner in record["corners"]]
+
+    lines = ["", "Launching stage", "---------------", ""]
+    lines += paragraph(f"We split the P-to-Q delay t_CQ of the extracted {latch} into the write of its three "
+                       "copies and the voter with its load. P carries the pulse at the far end of a phase line, "
+                       "with the width and edges of the pulse width note (section Results) at each corner, and D "
+                       "takes its new level before P opens. t_CQ runs from the 50 % point of P's rise to Q at "
+                       "50 %. The copies' write ends when the second storage node crosses half of VDD, since the "
+                       "voter follows the second copy that turns, and the voter part is the rest of t_CQ.")
+    lines += paragraph(f"Q drives nothing, the D input of a second {latch}, or that D input and the routing of the "
+                       f"most loaded Q net of the routed {literal(launch.CHAIN)}. Of its {nets['stages']:g} Q nets "
+                       f"the most loaded is that of stage {literal(nets['largest_stage'])}, with "
+                       f"{nets['largest_ff']:.2f} fF in the extracted chain. The extracted {latch} already carries "
+                       f"{nets['cell_q_ff']:.2f} fF on Q and {nets['cell_d_ff']:.2f} fF on D, so the bench puts the "
+                       f"remaining {nets['routing_ff']:.2f} fF of routing on Q as one capacitor. These figures come "
+                       f"from {launch_run}, which wrote {literal(record_name)}.")
+    load_rows = [[f"t_CQ into {label}, Q rise / fall (ps)"]
+                 + [f"{record['split'][corner][load]['rise']['t_cq_ps']:.1f} / "
+                    f"{record['split'][corner][load]['fall']['t_cq_ps']:.1f}" for corner in corners]
+                 for load, label in SPLIT_LOADS.items()]
+    lines += table((40,) + (20,) * len(corners), ["Figure"] + corners, load_rows)
+
+    # SPLIT AT SLOW
+    edge, t_cq, parts = launch_split(record["split"][launch.SLOW], f"{record_name} {launch.SLOW}")
+    lines += [""] + paragraph(f"At {launch.SLOW} the slower Q edge into one D and routing is the {edge}, with a "
+                              f"t_CQ of {t_cq:.1f} ps. The next table splits it, from the same run. The voter on "
+                              "its own is the voter part into no load. The next stage's D input is the voter part "
+                              "into one D less that into no load, and the Q routing is the voter part into one D "
+                              "and routing less that into one D.")
+    part_rows = [[label, f"{parts[key]:.1f}", f"{parts[key] / t_cq * 100:.1f}"] for key, label in PARTS.items()]
+    part_rows.append([f"t_CQ, Q {edge}", f"{t_cq:.1f}", "100.0"])
+    lines += table((60, 20, 20), [f"Part of t_CQ at {launch.SLOW}", "Time (ps)", "Share (%)"], part_rows)
+
+    # AREA PER BIT
+    lines += [""] + paragraph(f"The {CHAIN_BITS} bits of {literal(launch.CHAIN)} take {CHAIN_STAGES} {latch} and "
+                              f"{CHAIN_GENERATORS} {generator}, so the area per bit is the area of these cells "
+                              f"over {CHAIN_BITS}. We leave out the kit delay cells of the chain's phase lines. "
+                              f"The areas are those of the LEF macros in ``lef/``, read by {own_run}. A 1.5x or 2x voter needs a second mirror of the voter's columns. A hand "
+                              f"calculation at the column pitches of the {latch} layout generator makes that mirror "
+                              f"{MIRROR_WIDTH:g} um wide, so {latch} grows by {WIDE_VOTER_SITES} sites of "
+                              f"{SITE_WIDTH:g} um. The second row takes the delay-chain {generator} of commit "
+                              f"{PREVIOUS_GENERATOR_COMMIT}, {PREVIOUS_GENERATOR_WIDTH:.2f} um wide, in place of the "
+                              "present one.")
+    labels = {"present": f"{generator} as committed",
+              "previous": f"Delay-chain {generator} of commit {PREVIOUS_GENERATOR_COMMIT}"}
+    area_rows = [[labels[key], f"{areas['width']:.2f}", f"{areas['committed']:.2f}", f"{areas['wide']:.2f}"]
+                 for key, areas in chain.items()]
+    lines += table((40, 16, 22, 22), ["Pulse generator", "Width (um)", "Area per bit, voter as committed (um2)",
+                                      "Area per bit, 1.5x or 2x voter (um2)"], area_rows)
+
+    # VOTER SCALES
+    figures = voter_figures(record["voter"], chain["present"])
+    lines += [""] + paragraph(f"The voter variants run at {launch.SLOW} on the schematic of {latch}, with the width "
+                              f"of every voter device scaled by {', '.join(list(launch.SCALES)[:-1])} and "
+                              f"{list(launch.SCALES)[-1]}. So each is set against the schematic at scale 1, and "
+                              "not against the extracted cell. For each scale the next table gives t_CQ of the "
+                              "slower Q edge into one D and routing and the least pulse that writes all three "
+                              f"copies, the larger of the two levels, from {launch_run}. The area per bit with the "
+                              f"present {generator} is from {own_run}. Each change is against scale 1.")
+    voter_rows = [[f"{name}x", f"{values['t_cq_ps']:.1f}", f"{values['t_cq_change']:+.1f}",
+                   f"{values['write_ps']:.1f}", f"{values['write_change']:+.1f}", f"{values['area']:.2f}",
+                   f"{values['area_change']:+.1f}"] for name, values in figures.items()]
+    lines += table((10, 14, 14, 16, 14, 18, 14), ["Voter", "t_CQ (ps)", "Change (%)", "Least write (ps)",
+                                                  "Change (ps)", "Area per bit (um2)", "Change (%)"], voter_rows)
+    return lines + [""] + paragraph(decision(figures))[:-1]
+
+
+def document(rows, kit, record, record_name, command, commit, kit_lef, launch_record, launch_name, chain):
     own_run = f"{literal(command)} on commit {commit[:7]}"
     study_run = f"{literal(record['command'])} on commit {record['commit'][:7]}"
     slew, load = record["slew_ns"], record["load_pf"]
@@ -159,7 +356,7 @@ def document(rows, kit, record, record_name, command, commit, kit_lef):
     first_corner = next(iter(corners))
     vdd = spice.CORNERS[first_corner][1]
 
-    lines = [f".. Generated by {COMMAND} from lef/, the kit LEF and {record_name}; do not edit.", "",
+    lines = [f".. Generated by {COMMAND} from lef/, the kit LEF, {record_name} and {launch_name}; do not edit.", "",
              "Comparison with the kit cells", "=============================", ""]
     lines += paragraph("A configuration chain bit built from kit cells is three ``sg13g2_dfrbpq_1`` and a voter "
                        "of one ``sg13g2_o21ai_1`` and two ``sg13g2_nand2_1``. We set ``tplat_1`` against that "
@@ -222,27 +419,35 @@ def document(rows, kit, record, record_name, command, commit, kit_lef):
                     + each(lambda figures, corner: f"{figures[cell]['energy_fj']['enable']:.2f}")
                     for cell in ENABLES]
     lines += table((34, 22, 22, 22), ["Figure"] + list(corners), figure_rows)
+    lines += launch_section(launch_record, launch_name, chain, own_run)
     return "\n".join(lines) + "\n"
 
 
-def build(record_path=RECORD, lef_folder=ROOT / "lef", kit_lef=None, root=ROOT, command=COMMAND):
+def build(record_path=RECORD, lef_folder=ROOT / "lef", kit_lef=None, root=ROOT, command=COMMAND,
+          launch_path=LAUNCH_RECORD):
     """The document's text; every input is read and checked before anything is written."""
     require_clean(root)
     commit = head_commit(root)
     record = read_record(record_path)
     require_fresh(record, root)
+    launch_record = read_launch(launch_path)
+    require_fresh(launch_record, root, LAUNCH_INPUTS)
     rows, kit = areas(lef_folder, kit_lef or spice.kit() / KIT_LEF)
-    return document(rows, kit, record, Path(record_path).as_posix(), command, commit, KIT_LEF)
+    chain = chain_areas(lef_folder)
+    return document(rows, kit, record, Path(record_path).as_posix(), command, commit, KIT_LEF, launch_record,
+                    Path(launch_path).as_posix(), chain)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="Write the comparison with the kit cells.")
     parser.add_argument("--record", default=RECORD, help="JSON record of python -m nipla.study.latch_compare")
+    parser.add_argument("--launch", default=LAUNCH_RECORD, help="JSON record of python -m nipla.study.launch")
     parser.add_argument("--out", default=OUT)
     given = sys.argv[1:] if argv is None else list(argv)
     arguments = parser.parse_args(given)
     try:
-        text = build(arguments.record, command=" ".join([COMMAND, shlex.join(given)]).strip())
+        text = build(arguments.record, command=" ".join([COMMAND, shlex.join(given)]).strip(),
+                     launch_path=arguments.launch)
     except (StudyError, spice.SpiceError) as error:
         print(f"comparison: {error}", file=sys.stderr)
         return 1

@@ -7,9 +7,9 @@ NIPLA (Non-overlapping Interleaved Pulsed-Latch Array) is a library of triple-re
 | cell | function | state |
 |---|---|---|
 | `pl_lat_1` | pulsed latch, transparent while P is high | drawn, LVS and DRC clean, Liberty at three corners |
-| `pl_pgen_1` | one pulse on P for each rising edge of CLK, drives a 150 fF phase line | drawn, LVS and DRC clean, Liberty at three corners, pulse bench |
+| `pl_pgen_1` | one pulse on P for each rising edge of CLK, drives a 150 fF phase line; a replica of one latch copy's write ends the pulse | drawn, LVS and DRC clean, Liberty at three corners, pulse bench |
 | `maj3_1` | majority voter, X = AB + BC + CA | drawn, LVS and DRC clean, Liberty at three corners |
-| `tplat_1` | three pulsed-latch copies and a voter, one chain bit | drawn, LVS and DRC clean, Liberty at three corners, upset and copy benches, datasheet |
+| `tplat_1` | three pulsed-latch copies and a voter, one chain bit | drawn, LVS and DRC clean, Liberty at three corners with setup, hold and pulse width judged at all three copies, upset and copy benches, datasheet |
 
 The other cells of the library are listed in `signoff/pending` until they are drawn.
 
