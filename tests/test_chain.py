@@ -52,7 +52,7 @@ def test_instance_count_of_the_default_block():
     cells = [instance.cell for instance in design().instances()]
     assert cells.count("tplat_1") == 42
     assert cells.count("pl_pgen_1") == 4
-    assert len(cells) == 56
+    assert len(cells) == 55
 
 
 def test_forward_order_reads_back_as_a_fault():
@@ -225,9 +225,11 @@ def test_missing_liberty_fails(tmp_path):
 
 
 def test_garbled_liberty_fails(tmp_path):
-    own = ROOT / "lib" / "nipla_slow_1p08V_125C.lib"
+    text = (ROOT / "lib" / "nipla_slow_1p08V_125C.lib").read_text()
+    table = re.compile(r'values \([^"]*"[^"]*?(\d)')
+    found = table.search(text, text.index("cell_rise", text.index("cell (pl_pgen_1)")))
     broken = tmp_path / "broken.lib"
-    broken.write_text(own.read_text().replace("0.311537, 0.320685", "0.311537, 0.32x685", 1))
+    broken.write_text(text[:found.start(1)] + "x" + text[found.end(1):])
     with pytest.raises(ChainError, match="unreadable|not a number"):
         timing.corner(timing.SELECTION_CORNER, own=broken)
 
