@@ -298,6 +298,21 @@ Cases found by our own runs after the reviews, in the same form.
          Tp + t_CQ + t_hold, with all three copies judged (pulse width note,
          section Results).
        * ``timing_rule`` on the routed chain (chain note, section Timing rule)
+   * - B2
+     - The replica that ends the pulse of ``pl_pgen_1`` is built from single
+       devices of the least size. Over 30 mismatch samples at slow its width
+       at the far latch spreads from 212 to 335 ps (sigma 31 ps), three times
+       the spread of the delay-chain generator, and the widest sample puts
+       Tp + t_CQ + t_hold about 50 ps over the 470 ps budget on its line.
+     - medium
+     - Not fixed yet. Larger replica devices with their load gates in
+       proportion, weighed against the width's growth from fast to slow.
+     - * ``pgen_margin_mismatch`` (bench ``pgen``, ``signoff run`` on commit
+         ded38b0): least margin 37.7 ps over the 30 samples, so the row holds
+         (pulse width note, section On the routed chain).
+       * pending: row ``pulse:pl_pgen_1:mismatch_width``; the tracking width is
+         reused by ``pl_phgen4_1`` (issue: pl_phgen4_1, the four-phase
+         non-overlap controller)
 
 Review of the phase generator plan
 ----------------------------------
@@ -333,10 +348,12 @@ reviewer's.
        * The all-copies hold of the Liberty at slow is -92 / -100 ps at the
          fastest slews (D rise / fall), against -103 / -106 ps judged at Q
          (``make views`` on commit ded38b0). Judged with the study's edges,
-         Tp + t_CQ + t_hold at slow is LOOP_SLOW ps against 500 ps (pulse
+         Tp + t_CQ + t_hold at slow is 459 ps against 470 ps (pulse
          width note, section Results).
        * ``timing_rule`` on the re-routed chain in ``signoff run`` on commit
-         CI_COMMIT (chain note, section Timing rule).
+         ded38b0: the cells leave 40 to 51 ps in every gap at slow, and the
+         rule fails there by 40.8 ps on the spacing of the delay cells
+         (chain note, section Timing rule; pending).
    * - G2
      - At the slow corner the last stage is on phase 3 and Q settles about
        1705 ps after CLK. A ``setf`` that blocks a 380 ps glitch adds at

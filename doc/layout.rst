@@ -246,7 +246,7 @@ Cell sizes
 ----------
 
 The areas are the figure ``CELL.area_um2`` of
-``signoff run signoff/nipla.toml --only lvs`` on commit 061322b (``maj3_1`` and ``tplat_1`` on commit b968aab, ``pl_pgen_1`` on commit COMMIT_PGEN). The kit's ``sg13g2_dlhq_1`` is
+``signoff run signoff/nipla.toml --only lvs`` on commit 061322b (``maj3_1`` and ``tplat_1`` on commit b968aab, ``pl_pgen_1`` on commit ded38b0). The kit's ``sg13g2_dlhq_1`` is
 given for comparison.
 
 .. list-table::

@@ -218,7 +218,7 @@ of the measured edges. A write counts only when ``qa``, ``qb`` and ``qc`` all
 take the new value. The latch's devices come first in both decks, so a
 mismatch sample gives them the same values in both.
 
-``signoff run signoff/nipla.toml`` on commit e6ef97e:
+``signoff run signoff/nipla.toml`` on commit ded38b0:
 
 .. list-table::
    :header-rows: 1
@@ -229,28 +229,34 @@ mismatch sample gives them the same values in both.
      - slow_1p08V_125C
      - fast_1p32V_m40C
    * - Width at the far latch (ps)
-     - 186.6
-     - 303.3
-     - 114.7
+     - 173.3
+     - 272.0
+     - 116.7
    * - Least write pulse, three copies (ps)
-     - 112
-     - 180
-     - 74
+     - 106
+     - 172
+     - 68
    * - ``pgen.margin_ps``
-     - 74.6
-     - 123.3
-     - 40.7
+     - 67.3
+     - 100.0
+     - 48.7
 
-With 30 mismatch samples at slow the margin lies between 108.5 and 149.1 ps
-(sigma 10.0 ps), the width between 291.3 and 325.1 ps and the least write
-pulse between 172 and 188 ps. The line runs at steps of at most 10 ps and
-the write search at 10 ps too. Against 5 ps steps (``signoff run`` on commit
-24d8ebd) that moved the margins by 0.9 to 1.7 ps. The widths agree with the
-study above within 5 ps. With the "rc" extraction of the same block
-(``signoff extract`` with ``parasitics = "rc"``, and the bench of commit
-b2aa6ae run by hand at 5 ps steps with signoff's environment) the far latch
-lies 160 ohm from the generator and the margin at slow is 116.7 ps, against
-125.0 ps from the same bench on the capacitance-only netlist.
+The widths agree with the study above within 2 ps. The line runs at steps of
+at most 10 ps and the write search at 10 ps too. With the delay-chain
+generator (commit e6ef97e) the margins were 74.6, 123.3 and 40.7 ps.
+
+With 30 mismatch samples at slow the margin lies between 37.7 and 173.3 ps
+(mean 109.2 ps, sigma 31.1 ps), the least write pulse between 162 and 182 ps,
+and the width between 211.7 and 335.3 ps (mean 282.2 ps, sigma 30.8 ps). The
+delay-chain generator gave a width between 291.3 and 325.1 ps (sigma about
+10 ps). The replica's write device and keeper are single devices of the least
+size, so their mismatch moves the width three times as much as the mismatch of
+five inverters did. The least margin still holds ``pgen_margin_mismatch``,
+but the widest sample would put Tp + t_CQ + t_hold at slow about 50 ps above
+the 470 ps of the budget for the stages on that generator's line. Larger
+replica devices would cut the spread, at the cost of load gates in proportion
+and, on the schematic, of a width that grows more from fast to slow when the
+devices are made longer. This is not done yet and stands on the pending list.
 
 Delay-chain generator
 ---------------------
