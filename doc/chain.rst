@@ -152,6 +152,10 @@ cores (``taskset -c 0,1``), two benches at a time:
      - 665
      - 911
 
+With the replica generator, ``signoff run signoff/nipla.toml`` on commit
+ded38b0 gave no errors and latency 32 at every corner, with all 42 stages
+right after the clock stop.
+
 The second simulation of the same compare is the Icarus test (Quick test
 above), which gives no errors at 32 cycles and catches the forward order.
 
@@ -247,7 +251,8 @@ spacing error. The paper's margin of the gap is the first less the second.
      - 0
 
 On commit e6ef97e, with the delay-chain generator and the hold judged at Q,
-the paper's margin was -1.9, -87.3 and 3.3 ps. The replica generator and the
+the paper's margin was -1.9, -87.3 and 3.3 ps, the widest pulse 305.3 ps and
+t_CQ of the slowest stage 333.0 ps at slow. The replica generator and the
 sharper P edges now leave 40 to 51 ps in every gap at slow on the cells'
 side, so the whole remaining miss at slow is spacing. The routed delay cells
 space the phases 540, 539 and 507 ps apart against 500 ps, and the wrap from

@@ -200,27 +200,30 @@ and P, rise / fall.
      - 7.2
      - 11.1
    * - ``pl_pgen_1`` CLK to P rise / fall (ps)
-     - 241 / 429
-     - 379 / 684
-     - 167 / 283
+     - 233 / 403
+     - 364 / 631
+     - 161 / 276
    * - ``pl_pgen_1`` CLK capacitance (fF)
-     - 2.0
-     - 1.9
-     - 2.0
+     - 5.0
+     - 4.8
+     - 5.1
    * - ``pl_pgen_1`` internal energy of one pulse (fJ)
-     - 191
-     - 153
-     - 236
+     - 279
+     - 220
+     - 350
 
-The ``pl_pgen_1`` rows are those of the redesigned generator (pulse width
-note), from ``make views`` on commit 50c8728. Its input is now one small
-inverter, so CLK presents a third of its earlier capacitance.
+The ``pl_pgen_1`` rows are those of the replica generator (pulse width
+note), from ``make views`` on commit ded38b0. CLK drives the replica as well
+as the input inverter, so it presents 2.5 times the capacitance of the
+delay-chain generator (2.0 fF at typ on commit 50c8728), and the wider NAND
+and output stage take about 45 % more energy a pulse (191 fJ at typ there).
 
-The ``pulse`` bench, run with ``signoff sim signoff/nipla.toml pulse`` on the
-same commit, gave a margin of 85, 149 and 42 ps over the least write pulse of
-``pl_lat_1`` at typ, slow and fast, for far-end widths of 187, 305 and 114 ps.
-The earlier generator, on commit 65daa7d, gave 124, 218 and 70 ps for widths
-of 226, 370 and 142 ps.
+The ``pulse`` bench, in ``signoff run signoff/nipla.toml`` on commit ded38b0,
+gave a margin of 78.6, 127.7 and 48.7 ps over the least write pulse of
+``pl_lat_1`` at typ, slow and fast, for far-end widths of 170.6, 267.7 and
+114.7 ps. The delay-chain generator, on commit 50c8728, gave 85, 149 and
+42 ps for widths of 187, 305 and 114 ps, and the earlier generator, on commit
+65daa7d, 124, 218 and 70 ps for widths of 226, 370 and 142 ps.
 
 Against the kit latch
 ---------------------
@@ -276,9 +279,17 @@ which the constraint searches take about two thirds, and a ``pl_pgen_1`` job
 27 to 33 s. The records came out byte for byte the same as those of an 8-core
 run.
 
+In ``make views`` on commit ded38b0 on eight cores, a ``tplat_1`` job took
+281 to 307 s, against about 200 s when its constraints were judged at Q,
+because its searches took 95 to 97 rounds instead of 65 to 75 and every hold
+needed the second search. A ``pl_lat_1`` job took 97 to 107 s, a
+``pl_pgen_1`` job 66 to 68 s and a ``maj3_1`` job 53 to 55 s. That is about
+1,540 CPU-seconds for the four cells at three corners, or about 13 minutes on
+two cores.
+
 Projected to the eleven cells of the plan, with ``pl_lat_2`` and ``pl_tmp_1``
-costing as much as ``pl_lat_1``, ``tplat_1`` and ``tplatv_1`` about three and
-a half times as much, and the combinational and phase cells about as much as
-``pl_pgen_1``, the three corners need about 3,300 CPU-seconds, or 27 minutes on
+costing as much as ``pl_lat_1``, ``tplatv_1`` as much as ``tplat_1``, the voters
+and filters as much as ``maj3_1`` and ``pl_phgen4_1`` as much as
+``pl_pgen_1``, the three corners need about 3,700 CPU-seconds, or 31 minutes on
 two cores. That is over the 15 minutes of the CI budget, mainly through the
 setup and hold searches of the two redundant latches.
