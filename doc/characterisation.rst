@@ -140,11 +140,11 @@ complement of Q) at the moment Q is read. A trial has taken D only when Q and
 every storage node lie within 10 % of their new rails, and has kept its level
 only when all of them lie within 10 % of the old ones and Q never moved by
 more than 40 % of the swing. ``pl_lat_1`` is judged at its single storage node
-in the same way. The copies of ``tplat_1`` are not alike: ``qa`` carries the
-most wiring and voter load, and in the fastest-slew trials at typical it is
-the last copy to take D. Judged at all three copies, setup and the least pulse
-width grow by up to 83 ps at slow, and the hold by up to 28 ps, against the
-same searches judged at Q (``make views`` on commit ded38b0 against commit
+in the same way. The copies of ``tplat_1`` are not alike, because ``qa``
+carries the most wiring (study note, section Timing rule against the first
+failing Delta). Judged at all three copies, setup and the least pulse width
+grow by up to 83 ps at slow, and the hold by up to 28 ps, against the same
+searches judged at Q (``make views`` on commit ded38b0 against commit
 07f05ff). Every hold of ``tplat_1`` then needs the second search, because the
 copies disagree between setup and hold.
 

@@ -154,7 +154,12 @@ would lose a copy. At every first failing Delta only copy A had taken the
 new bit and the voted Q still held the old one. The Liberty hold, from which
 the exact bound is formed, is judged on Q, so it does not see a single copy
 that flipped. Copy A is the first to flip in every failing trial near the
-boundary, and we have not traced why. At slow the failing trial at the lower
+boundary. In the netlist that ``signoff extract signoff/nipla.toml tplat_1``
+writes on commit ded38b0, ``qa`` carries 7.3 fF of wiring against 4.5 fF on
+``qb`` and 3.4 fF on ``qc``, and it drives two voter gate pairs, as ``qc``
+does, against one on ``qb``. That makes copy A the slowest copy. Since that commit the Liberty judges the
+hold at all three copies (characterisation note), but this study has not been
+run again. At slow the failing trial at the lower
 end of the bit-0 bracket left ``qa`` at 0.95 V (88 % of VDD), between the
 rails, which counts as a failure.
 
