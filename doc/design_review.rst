@@ -346,8 +346,9 @@ reviewer's.
      - * ``tests/test_char.py``: a copy that misses while Q does not sets
          setup, hold and pulse width, with the copies in both orders.
        * The all-copies hold of the Liberty at slow is -92 / -100 ps at the
-         fastest slews (D rise / fall), against -103 / -106 ps judged at Q
-         (``make views`` on commit ded38b0). Judged with the study's edges,
+         fastest slews (D rise / fall) in ``make views`` on commit ded38b0,
+         against -103 / -106 ps judged at Q on commit 07f05ff. Judged with
+         the study's edges,
          Tp + t_CQ + t_hold at slow is 459 ps against 470 ps (pulse
          width note, section Results).
        * ``timing_rule`` on the re-routed chain in ``signoff run`` on commit

@@ -48,10 +48,10 @@ What tracks and what does not
   slow corner in trial runs on the schematic that are not kept, so the
   replica takes CLK.
 
-The width at the far latch grows 2.37 times from the fast to the slow corner,
+The width at the far latch grows 2.36 times from the fast to the slow corner,
 against 2.75 for the delay-chain generator, and the least write pulse of
-``tplat_1`` grows 2.23 times (Results below). A ratio near 2.2 with a margin of
-25 ps at the fast corner would put the slow width near 230 ps. With 2.37 the
+``tplat_1`` grows 2.24 times (Results below). A ratio near 2.2 with a margin of
+25 ps at the fast corner would put the slow width near 230 ps. With 2.36 the
 width was set so that the pulse reaches 0.95 of VDD at the far latch at the
 fast corner, where the width is 115 ps, and the slow width is then 272 ps.
 
@@ -304,7 +304,7 @@ all three copies and loaded Q with one D input only:
      - 526
      - 1329
 
-The replica generator narrows the slow pulse by 31 ps and widens the fast one
+The replica generator narrows the slow pulse by 30 ps and widens the fast one
 by 5 ps. Its sharper edges (59 against 70 ps from 20 to 80 % at the fast
 corner) also shorten the least write pulse by 7 to 9 ps. It takes 73 sites
 against 58, for the wider NAND and output stage that the peak at the fast
