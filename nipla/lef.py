@@ -251,15 +251,115 @@ def lef_text(cell, gds, cdl):
     return "\n".join(lines) + "\n"
 
 
-def area(path):
-    """Cell area in um2 from the SIZE line of a LEF file."""
+class Macro:
+    """Size and port directions of one LEF macro, in um."""
+
+    def __init__(self, name, width, height, pins):
+        self.name = name
+        self.width = width
+        self.height = height
+        self.pins = pins        # port name to DIRECTION, in file order
+
+    @property
+    def area(self):
+        return round(self.width * self.height, 4)
+
+
+SIZE_LINE = re.compile(r"SIZE\s+(\d+(?:\.\d+)?)\s+BY\s+(\d+(?:\.\d+)?)\s*;")
+DIRECTION_LINE = re.compile(r"DIRECTION\s+(INPUT|OUTPUT|INOUT|FEEDTHRU)\s*;")
+
+
+def read_macros(path):
+    """Every macro of a LEF file by name.
+
+    The reader follows MACRO, PIN and their END lines, takes SIZE and DIRECTION from them and
+    steps over other top-level blocks (a SITE, PROPERTYDEFINITIONS). An unparsed SIZE or
+    DIRECTION, a macro or pin without END, or a second SIZE fails."""
     path = Path(path)
     if not path.is_file():
         raise LefError(f"{path}: no LEF")
-    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.MULTILINE)
-    if not match:
-        raise LefError(f"{path}: no SIZE line")
-    return round(float(match.group(1)) * float(match.group(2)), 4)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise LefError(f"{path}: unreadable LEF ({error})") from None
+
+    macros = {}
+    macro = pin = block = None
+    for number, line in enumerate(lines, start=1):
+        words = line.split("#", 1)[0].split()
+        where = f"{path}:{number}"
+        if not words:
+            continue
+        if block is not None:
+            if words == ["END", block]:
+                block = None
+            continue
+
+        # Outside a macro
+        if macro is None:
+            if words[0] == "MACRO":
+                if len(words) != 2:
+                    raise LefError(f"{where}: unparsed MACRO line")
+                if words[1] in macros:
+                    raise LefError(f"{where}: second macro {words[1]}")
+                macro = Macro(words[1], None, None, {})
+                macros[macro.name] = macro
+            elif words[0] in ("SIZE", "PIN", "DIRECTION"):
+                raise LefError(f"{where}: {words[0]} outside a macro")
+            elif words[0] == "PROPERTYDEFINITIONS":
+                block = words[0]
+            elif len(words) == 2 and words[0] != "END" and words[-1] != ";":
+                block = words[1]
+            continue
+
+        # Inside a macro
+        if words[0] == "MACRO":
+            raise LefError(f"{where}: MACRO inside macro {macro.name}")
+        if words[0] == "SIZE":
+            match = SIZE_LINE.fullmatch(" ".join(words))
+            if not match:
+                raise LefError(f"{where}: unparsed SIZE line '{line.strip()}'")
+            if macro.width is not None:
+                raise LefError(f"{where}: second SIZE in macro {macro.name}")
+            macro.width, macro.height = float(match.group(1)), float(match.group(2))
+        elif words[0] == "PIN" and pin is None:
+            if len(words) != 2:
+                raise LefError(f"{where}: unparsed PIN line")
+            pin = words[1]
+            if pin in macro.pins:
+                raise LefError(f"{where}: second pin {pin} in macro {macro.name}")
+            macro.pins[pin] = None
+        elif words[0] == "DIRECTION" and pin is not None:
+            match = DIRECTION_LINE.fullmatch(" ".join(words))
+            if not match:
+                raise LefError(f"{where}: unparsed DIRECTION line '{line.strip()}'")
+            macro.pins[pin] = match.group(1)
+        elif pin is not None and words == ["END", pin]:
+            pin = None
+        elif words == ["END", macro.name]:
+            if pin is not None:
+                raise LefError(f"{where}: pin {pin} of macro {macro.name} has no END")
+            if macro.width is None:
+                raise LefError(f"{where}: macro {macro.name} has no SIZE")
+            macro = None
+    if block is not None:
+        raise LefError(f"{path}: {block} has no END")
+    if macro is not None:
+        raise LefError(f"{path}: macro {macro.name} has no END")
+    return macros
+
+
+def macro(path, name):
+    """One named macro of a LEF file."""
+    macros = read_macros(path)
+    if name not in macros:
+        raise LefError(f"{path}: no macro {name}")
+    return macros[name]
+
+
+def area(path, name=None):
+    """Area in um2 of the macro name of a LEF file, by default the macro named as the file."""
+    return macro(path, name or Path(path).stem).area
 
 
 def write_lef(cell, gds_dir="build/gds", cdl_dir="cells", out_dir="build/lef"):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from nipla import spice
+from nipla import lef, spice
 from nipla.study import comparison, latch_compare, launch
 from nipla.study.latch_compare import StudyError
 
@@ -43,47 +43,16 @@ def lef_with(text):
     return "VERSION 5.7 ;\n\n" + text + "\nEND LIBRARY\n"
 
 
-MACRO = "MACRO maj3_1\n  CLASS CORE ;\n  SIZE 3.84 BY 3.78 ;\nEND maj3_1\n"
-
-
-@pytest.mark.parametrize("text", [
-    MACRO.replace("3.84 BY", "3,84 BY"),                        # unparsed SIZE
-    MACRO.replace("  SIZE 3.84 BY 3.78 ;\n", ""),               # no SIZE
-    MACRO.replace("END maj3_1\n", ""),                          # no END
-    MACRO + MACRO,                                              # second macro
-    MACRO.replace("CLASS CORE ;", "SIZE 1 BY 1 ;"),             # second SIZE
-    "SIZE 3.84 BY 3.78 ;\n" + MACRO,                            # SIZE outside a macro
-])
-def test_garbled_lef_fails(tmp_path, text):
-    path = tmp_path / "maj3_1.lef"
-    path.write_text(lef_with(text))
-    with pytest.raises(StudyError):
-        comparison.macro_area(path, "maj3_1")
-
-
-def test_lef_macro_is_read(tmp_path):
-    path = tmp_path / "maj3_1.lef"
-    path.write_text(lef_with(MACRO))
-    assert comparison.macro_area(path, "maj3_1") == pytest.approx(14.5152)
-
-
 def test_missing_lef_fails(tmp_path):
     (tmp_path / "pl_lat_1.lef").write_text((CASES / "pl_lat_1.lef").read_text())
     (tmp_path / "tplat_1.lef").write_text((CASES / "tplat_1.lef").read_text())
-    with pytest.raises(StudyError, match="maj3_1.lef: no LEF"):
+    with pytest.raises(lef.LefError, match="maj3_1.lef: no LEF"):
         comparison.areas(tmp_path, kit_lef())
 
 
-def test_missing_macro_fails(tmp_path):
-    path = tmp_path / "maj3_1.lef"
-    path.write_text(lef_with(MACRO.replace("maj3_1", "maj3_2")))
-    with pytest.raises(StudyError, match="no macro maj3_1"):
-        comparison.macro_area(path, "maj3_1")
-
-
 def test_missing_kit_macro_fails():
-    with pytest.raises(StudyError, match="no macro sg13g2_nokit_1"):
-        comparison.macro_area(kit_lef(), "sg13g2_nokit_1")
+    with pytest.raises(lef.LefError, match="no macro sg13g2_nokit_1"):
+        lef.area(kit_lef(), "sg13g2_nokit_1")
 
 
 # GIT

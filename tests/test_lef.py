@@ -156,16 +156,87 @@ def test_missing_inputs(tmp_path):
                  "--out", str(tmp_path / "lef")]) == 1
 
 
-def test_area_from_size(tmp_path):
-    path = tmp_path / "cell.lef"
-    path.write_text("MACRO cell\n  SIZE 5.28 BY 3.78 ;\nEND cell\n")
-    assert lef.area(path) == pytest.approx(19.9584)
+# READER
+
+TWO_MACROS = """VERSION 5.7 ;
+SITE CoreSite
+  SIZE 0.48 BY 3.78 ;
+END CoreSite
+
+MACRO first_1
+  CLASS CORE ;
+  SIZE 5.28 BY 3.78 ;
+  PIN A
+    DIRECTION INPUT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 0 1 1 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+  END Y
+END first_1
+
+MACRO second_1
+  SIZE 0.96 BY 3.78 ;
+  PIN VDD
+    DIRECTION INOUT ;
+  END VDD
+END second_1
+
+END LIBRARY
+"""
 
 
-@pytest.mark.parametrize("text", [None, "MACRO cell\nEND cell\n", "MACRO cell\n  SIZE 5.28 BY ;\nEND cell\n"])
-def test_area_without_size_fails(tmp_path, text):
-    path = tmp_path / "cell.lef"
-    if text is not None:
-        path.write_text(text)
+def test_named_macro_of_two(tmp_path):
+    path = tmp_path / "cells.lef"
+    path.write_text(TWO_MACROS)
+    first, second = lef.macro(path, "first_1"), lef.macro(path, "second_1")
+    assert (first.width, first.height, first.area) == (5.28, 3.78, pytest.approx(19.9584))
+    assert first.pins == {"A": "INPUT", "Y": "OUTPUT"}
+    assert second.area == pytest.approx(3.6288)
+    assert second.pins == {"VDD": "INOUT"}
+    assert lef.area(path, "second_1") == pytest.approx(3.6288)
+
+
+def test_area_of_the_macro_named_as_the_file(tmp_path):
+    path = tmp_path / "second_1.lef"
+    path.write_text(TWO_MACROS)
+    assert lef.area(path) == pytest.approx(3.6288)
+
+
+def test_missing_macro_fails(tmp_path):
+    path = tmp_path / "cells.lef"
+    path.write_text(TWO_MACROS)
+    with pytest.raises(lef.LefError, match="no macro third_1"):
+        lef.macro(path, "third_1")
+
+
+@pytest.mark.parametrize("change", [
+    ("  SIZE 5.28 BY 3.78 ;", "  SIZE 5,28 BY 3.78 ;"),          # unparsed SIZE
+    ("  SIZE 5.28 BY 3.78 ;\n", ""),                            # no SIZE
+    ("END first_1\n", ""),                                      # no END of a macro
+    ("  END Y\n", ""),                                          # no END of a pin
+    ("  CLASS CORE ;", "  SIZE 1 BY 1 ;"),                      # second SIZE
+    ("DIRECTION OUTPUT ;", "DIRECTION OUT ;"),                  # unparsed DIRECTION
+    ("MACRO second_1", "MACRO first_1"),                        # second macro of a name
+    ("VERSION 5.7 ;", "SIZE 1 BY 1 ;"),                         # SIZE outside a macro
+    ("END CoreSite", "END Core"),                               # block without END
+])
+def test_garbled_lef_fails(tmp_path, change):
+    path = tmp_path / "cells.lef"
+    path.write_text(TWO_MACROS.replace(*change, 1))
     with pytest.raises(lef.LefError):
-        lef.area(path)
+        lef.macro(path, "second_1")
+
+
+def test_missing_lef_fails(tmp_path):
+    with pytest.raises(lef.LefError, match="no LEF"):
+        lef.area(tmp_path / "first_1.lef")
+
+
+def test_written_lef_reads_back(tmp_path):
+    path = tmp_path / "first_1.lef"
+    path.write_text("MACRO first_1\n  SIZE 5.28 BY 3.78 ;\nEND first_1\n")
+    assert lef.area(path) == pytest.approx(19.9584)

@@ -6,7 +6,7 @@ import sys
 import textwrap
 from pathlib import Path
 
-from nipla import spice
+from nipla import lef, spice
 from nipla.char.latch import SETTLE
 from nipla.study.latch_compare import (ENABLES, KIT_CELL, OWN_CELL, ROOT, StudyError, head_commit,
                                        read_record, require_clean)
@@ -52,86 +52,17 @@ PARTS = {"write": "Copies' write (second storage node at half of VDD)", "voter":
          "next_d": "Next stage's D input", "routing": "Q routing"}
 PARTS_TOLERANCE = 0.01                  # ps between the parts' sum and t_CQ
 
-SIZE = re.compile(r"SIZE\s+(\d+(?:\.\d+)?)\s+BY\s+(\d+(?:\.\d+)?)\s*;")
 
 
 # LEF
 
-def macro_sizes(path):
-    """Width and height of every macro of a LEF file, in um."""
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"{path}: no LEF")
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise StudyError(f"{path}: unreadable LEF ({error})") from None
-
-    sizes = {}
-    macro = None
-    block = None         # other top-level block, such as PROPERTYDEFINITIONS or a SITE, by the name that ends it
-    for number, line in enumerate(lines, start=1):
-        line = line.split("#", 1)[0]
-        words = line.split()
-        where = f"{path}:{number}"
-        if not words:
-            continue
-        if block is not None:
-            if words == ["END", block]:
-                block = None
-        elif macro is None:
-            if words[0] == "MACRO":
-                if len(words) != 2:
-                    raise StudyError(f"{where}: unparsed MACRO line")
-                macro = words[1]
-                if macro in sizes:
-                    raise StudyError(f"{where}: second macro {macro}")
-                sizes[macro] = None
-            elif words[0] == "SIZE":
-                raise StudyError(f"{where}: SIZE outside a macro")
-            elif words[0] == "PROPERTYDEFINITIONS":
-                block = words[0]
-            elif len(words) == 2 and words[0] != "END" and words[-1] != ";":
-                block = words[1]
-        elif words[0] == "MACRO":
-            raise StudyError(f"{where}: MACRO inside macro {macro}")
-        elif words[0] == "SIZE":
-            match = SIZE.fullmatch(line.strip())
-            if not match:
-                raise StudyError(f"{where}: unparsed SIZE line '{line.strip()}'")
-            if sizes[macro] is not None:
-                raise StudyError(f"{where}: second SIZE in macro {macro}")
-            sizes[macro] = (float(match.group(1)), float(match.group(2)))
-        elif words == ["END", macro]:
-            if sizes[macro] is None:
-                raise StudyError(f"{where}: macro {macro} has no SIZE")
-            macro = None
-    if macro is not None or block is not None:
-        raise StudyError(f"{path}: {macro or block} has no END")
-    return sizes
-
-
-def macro_size(path, cell):
-    """Width and height in um of one macro of a LEF file."""
-    sizes = macro_sizes(path)
-    if cell not in sizes:
-        raise StudyError(f"{path}: no macro {cell}")
-    return sizes[cell]
-
-
-def macro_area(path, cell):
-    """Area in um2 of one macro of a LEF file."""
-    width, height = macro_size(path, cell)
-    return round(width * height, 4)
-
-
 def areas(lef_folder, kit_lef):
     """Our area and the kit reference's of each row, and the area of each kit cell."""
     kit_cells = {cell for _, reference in ROWS for cell in reference}
-    kit = {cell: macro_area(kit_lef, cell) for cell in sorted(kit_cells)}
+    kit = {cell: lef.area(kit_lef, cell) for cell in sorted(kit_cells)}
     rows = []
     for cell, reference in ROWS:
-        own = macro_area(Path(lef_folder) / f"{cell}.lef", cell)
+        own = lef.area(Path(lef_folder) / f"{cell}.lef", cell)
         rows.append((cell, own, reference, round(sum(count * kit[name] for name, count in reference.items()), 4)))
     return rows, kit
 
@@ -145,13 +76,15 @@ def chain_areas(lef_folder):
     with the voter as committed and with a wide voter."""
     folder = Path(lef_folder)
     latch_path = folder / f"{launch.LATCH}.lef"
-    latch_width, latch_height = macro_size(latch_path, launch.LATCH)
-    committed = macro_area(latch_path, launch.LATCH)
+    latch = lef.macro(latch_path, launch.LATCH)
+    latch_width, latch_height = latch.width, latch.height
+    committed = latch.area
     wide = round((latch_width + WIDE_VOTER_SITES * SITE_WIDTH) * latch_height, 4)
 
     generator_path = folder / f"{GENERATOR}.lef"
-    generator_width, generator_height = macro_size(generator_path, GENERATOR)
-    generators = {"present": (generator_width, macro_area(generator_path, GENERATOR)),
+    generator = lef.macro(generator_path, GENERATOR)
+    generator_width, generator_height = generator.width, generator.height
+    generators = {"present": (generator_width, generator.area),
                   "previous": (PREVIOUS_GENERATOR_WIDTH, round(PREVIOUS_GENERATOR_WIDTH * generator_height, 4))}
     return {key: {"width": width, "committed": bit_area(committed, area), "wide": bit_area(wide, area)}
             for key, (width, area) in generators.items()}
@@ -448,7 +381,7 @@ def main(argv=None):
     try:
         text = build(arguments.record, command=" ".join([COMMAND, shlex.join(given)]).strip(),
                      launch_path=arguments.launch)
-    except (StudyError, spice.SpiceError) as error:
+    except (StudyError, lef.LefError, spice.SpiceError) as error:
         print(f"comparison: {error}", file=sys.stderr)
         return 1
     out = Path(arguments.out)
