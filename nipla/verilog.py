@@ -196,6 +196,8 @@ def majority_numbers(cell):
 MODELS = {  # cell: (body, numbers, first line)
     "maj3_1": (MAJORITY, majority_numbers, "Majority voter, X is high while two or more of A, B and C are high."),
     "pl_lat_1": (LATCH, latch_numbers, "Pulsed latch, transparent while P is high."),
+    "pl_lat_2": (LATCH, latch_numbers, "Pulsed latch with double output drive, transparent while P is high."),
+    "maj3_2": (MAJORITY, majority_numbers, "Majority voter with double output drive, X is high while two or more of A, B and C are high."),
     "pl_pgen_1": (PULSE_GENERATOR, pulse_generator_numbers,
                   "Pulse generator, one pulse on P for each rising edge of CLK."),
     "tplat_1": (LATCH, latch_numbers, "Three pulsed latches and a majority voter, transparent while P is high."),

@@ -24,7 +24,8 @@ def library(folder, cases=None):
     return write(list((cases or records()).values()), Path(folder) / LIBRARY)
 
 
-def models(folder, cases=None, cells=tuple(sorted(MODELS))):
+def models(folder, cases=None, cells=None):
+    cells = cells or tuple(sorted(cases or records()))
     paths = write_models(library(folder, cases), Path(folder) / "verilog", cells)
     return {path.stem: path.read_text() for path in paths}
 
@@ -34,6 +35,15 @@ def specify(text):
 
 
 # GRID POINT
+
+@pytest.mark.parametrize("double, single", [("pl_lat_2", "pl_lat_1"), ("maj3_2", "maj3_1")])
+def test_double_drive_takes_the_model_of_its_single(tmp_path, double, single):
+    cases = records()
+    cases[double] = dict(cases[single], cell=double)
+    found = models(tmp_path, cases)
+    assert found[double].count(f"module {double}") == 1
+    assert specify(found[double]) == specify(found[single])
+
 
 def test_numbers_come_from_the_middle_point(tmp_path):
     text = models(tmp_path)["pl_lat_1"]
@@ -207,7 +217,16 @@ def test_garbled_library_fails(tmp_path, capsys, damage):
 
 
 def test_main_writes_every_model(tmp_path, capsys):
-    path = library(tmp_path)
+    cases = records()
+    cases["pl_lat_2"] = dict(cases["pl_lat_1"], cell="pl_lat_2")
+    cases["maj3_2"] = dict(cases["maj3_1"], cell="maj3_2")
+    path = library(tmp_path, cases)
     assert main(["--lib", str(path), "--out", str(tmp_path / "verilog")]) == 0
     assert sorted(item.name for item in (tmp_path / "verilog").iterdir()) == \
-        ["maj3_1.v", "pl_lat_1.v", "pl_pgen_1.v", "tplat_1.v"]
+        ["maj3_1.v", "maj3_2.v", "pl_lat_1.v", "pl_lat_2.v", "pl_pgen_1.v", "tplat_1.v"]
+
+
+def test_main_fails_on_a_cell_missing_from_the_liberty(tmp_path, capsys):
+    path = library(tmp_path)
+    assert main(["--lib", str(path), "--out", str(tmp_path / "verilog")]) == 1
+    assert "0 cell groups named" in capsys.readouterr().err

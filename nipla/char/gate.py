@@ -12,6 +12,7 @@ SETTLED = 0.1            # share of vdd within which an output counts as at its 
 
 GATES = {  # cell: (inputs, output, Liberty function)
     "maj3_1": (("A", "B", "C"), "X", "(A&B)|(B&C)|(C&A)"),
+    "maj3_2": (("A", "B", "C"), "X", "(A&B)|(B&C)|(C&A)"),
 }
 
 

@@ -174,6 +174,7 @@ def idle_tables(run, vdd, leakage_pw):
 
 STORAGE = {  # nodes that hold the complement of Q, as the schematic names them
     "pl_lat_1": ("store",),
+    "pl_lat_2": ("store",),
     "tplat_1": ("qa", "qb", "qc"),
 }
 LEAKAGE_STATES = (   # (D, P, Q)

@@ -67,18 +67,29 @@ def mirror(cell, left, right_supply=True):
 
 
 def draw():
-    cell = Cell("maj3_1", SITES)
+    return voter("maj3_1", SITES, fingers=1)
+
+
+def voter(name, sites, fingers):
+    """The mirror majority gate and an output inverter of one or two fingers."""
+    cell = Cell(name, sites)
     at = mirror(cell, 0.27, right_supply=False)
 
     # OUTPUT INVERTER
     # The gate stands off its supply column so that its pad clears the voter's last pad.
     gate = at["supply1"] + 0.315
     out = gate + 0.255
-    cell.nmos(at["supply1"] - 0.15, out + 0.15, OUT[0])
-    cell.pmos(at["supply1"] - 0.15, out + 0.15, OUT[1])
-    cell.gate(gate, *OUT)
+    gates = [gate] if fingers == 1 else [gate, out + 0.255]
+    right = out if fingers == 1 else out + 0.51
+    cell.nmos(at["supply1"] - 0.15, right + 0.15, OUT[0])
+    cell.pmos(at["supply1"] - 0.15, right + 0.15, OUT[1])
+    for x in gates:
+        cell.gate(x, *OUT)
     pad = gate - 0.135
     cell.poly_pad(pad, "M", metal_width=0.21)
+    if fingers == 2:
+        cell.poly_bar(gate, gates[-1] + 0.065, "M")
+        cell.supply(right, *OUT)
     cell.box("Metal1", pad - 0.105, LEVEL["M"] - 0.215, pad + 0.105, LEVEL["M"] + 0.215)
     cell.supply(at["supply1"], *OUT)
     cell.strap(out, n=OUT[0], p=OUT[1], width=0.21)

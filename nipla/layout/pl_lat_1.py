@@ -12,7 +12,12 @@ SITES = 11
 
 
 def draw():
-    cell = Cell("pl_lat_1", SITES)
+    return latch("pl_lat_1", SITES, fingers=1)
+
+
+def latch(name, sites, fingers):
+    """The pulsed latch with an output inverter of one or two fingers."""
+    cell = Cell(name, sites)
 
     # COLUMNS
     # A gate stands 0.29 from a column whose Activ is wider than its own (Gat.d at the step)
@@ -33,6 +38,8 @@ def draw():
     out_supply = forward_out + 0.51
     out_gate = out_supply + 0.255
     out_q = out_gate + 0.255
+    out_gates = [out_gate] if fingers == 1 else [out_gate, out_q + 0.255]
+    out_right = out_q if fingers == 1 else out_q + 0.51
 
     # ACTIV
     end = 0.15
@@ -41,13 +48,13 @@ def draw():
     cell.nmos(data_out - end, store + end, PASS[0])
     cell.nmos(store, keep_supply, KEEP[0])
     cell.nmos(keep_supply - end, forward_out + end, FORWARD[0])
-    cell.nmos(out_supply - end, out_q + end, OUT[0])
+    cell.nmos(out_supply - end, out_right + end, OUT[0])
     cell.pmos(pulse_out - end, left_supply, PULSE_INV[1])
     cell.pmos(left_supply - end, data_out, DATA_INV[1])
     cell.pmos(data_out - end, store + end, PASS[1])
     cell.pmos(store, keep_supply, KEEP[1])
     cell.pmos(keep_supply - end, forward_out + end, FORWARD[1])
-    cell.pmos(out_supply - end, out_q + end, OUT[1])
+    cell.pmos(out_supply - end, out_right + end, OUT[1])
 
     # GATES
     split = {"n_to": LEVEL["A"] + 0.15, "p_from": LEVEL["B"] - 0.15}
@@ -57,7 +64,8 @@ def draw():
     cell.gate(keep_clocked, n=KEEP[0], p=KEEP[1], **split)
     cell.gate(keep_data, *KEEP)
     cell.gate(forward_gate, *FORWARD)
-    cell.gate(out_gate, *OUT)
+    for x in out_gates:
+        cell.gate(x, *OUT)
 
     # GATE PADS
     cell.poly_pad(pulse_gate, "A")
@@ -68,7 +76,7 @@ def draw():
     cell.poly_bar(keep_clocked - 0.065, keep_data + 0.065, "B", height=0.30)
     cell.poly_pad(keep_middle, "B")
     cell.poly_pad(forward_gate - 0.135, "M")
-    cell.poly_bar(forward_gate, out_gate + 0.065, "M")
+    cell.poly_bar(forward_gate, out_gates[-1] + 0.065, "M")
 
     # DIFFUSION COLUMNS
     cell.strap(pulse_out, n=PULSE_INV[0], p=PULSE_INV[1])
@@ -78,6 +86,8 @@ def draw():
     cell.supply(keep_supply, n=max(KEEP[0], FORWARD[0]), p=max(KEEP[1], FORWARD[1]))
     cell.strap(forward_out, n=FORWARD[0], p=FORWARD[1])
     cell.supply(out_supply, n=OUT[0], p=OUT[1])
+    if fingers == 2:
+        cell.supply(out_right, n=OUT[0], p=OUT[1])
     cell.strap(out_q, n=OUT[0], p=OUT[1], width=0.21)
 
     # METAL1 ROUTES
