@@ -58,8 +58,8 @@ verilog: liberty
 # The critical charges come from a committed record of nipla.study.critical_charge.
 datasheet: liberty lef
 	@start=$$(date +%s); \
-	$(PYTHON) -m nipla.datasheet --lib build/lib/nipla_typ_1p20V_25C.lib --lef build/lef \
-	    --out build/datasheets tplat_1 && \
+	$(PYTHON) -m nipla.datasheet --libs build/lib --corners $(CORNERS) --lef build/lef --gds build/gds \
+	    --pictures build/doc --out build/datasheets $(CELLS) && \
 	printf '== stage datasheet: %s s\n' $$(( $$(date +%s) - start ))
 
 chain: $(PYTHON_READY)

@@ -1,4 +1,5 @@
 import argparse
+import functools
 import importlib
 import itertools
 import json
@@ -6,41 +7,123 @@ import math
 import re
 import sys
 import textwrap
+from dataclasses import dataclass
 from pathlib import Path
 
+import klayout.lay as lay
 from liberty.parser import parse_liberty
 
+from nipla import spice
+from nipla.lef import LefError, macro
+from nipla.study import pulse_budget
 from nipla.study.critical_charge import UPPER_FC, bench
+from nipla.template import LAYERS, read_cell
 
-CORNER = "typ_1p20V_25C"
-SLEW_NS = 0.15
-LOAD_PF = 0.004
-UNITS = {"time_unit": "1ns", "leakage_power_unit": "1pW", "capacitive_load_unit": "1pf"}
+CORNERS = tuple(spice.CORNERS)
+TYPICAL = "typ_1p20V_25C"
+UNITS = {"time_unit": "1ns", "leakage_power_unit": "1pW", "capacitive_load_unit": "1pf", "voltage_unit": "1V"}
+EDGES = ("rise", "fall")
+SUPPLIES = ("VDD", "VSS")
 COPIES = ("a", "b", "c")
-
-FUNCTION = {
-    "tplat_1": (
-        "``tplat_1`` holds one bit of a configuration chain in three pulsed-latch copies (A, B and C) "
-        "and an inverting majority voter. Each copy has its own P inverter, is transparent while P is "
-        "high and holds the complement of D on its storage node (``qa``, ``qb``, ``qc``) while P is low. "
-        "Q is the inverted majority of the three storage nodes, so Q follows D and one upset copy is "
-        "outvoted."
-    ),
-}
-PORTS = {
-    "tplat_1": {
-        "D": "data",
-        "P": "pulse enable from a phase line, transparent while high",
-        "Q": "voted output",
-        "VDD": "supply",
-        "VSS": "ground",
-    },
-}
+DRIVES = {1: "the unit output drive", 2: "twice the output drive", 4: "four times the output drive"}
 
 
 class DatasheetError(Exception):
     pass
 
+
+# CELL KINDS
+
+@dataclass(frozen=True)
+class Kind:
+    function: str                 # paragraph, with {cell} and {drive}
+    ports: dict                   # port to its use, in page order
+    arcs: tuple                   # output, related pin, timing type, row label
+    own: dict                     # input to the row label of its own energy
+    slew: float                   # ns
+    loads: tuple                  # pF, smaller and larger
+    constrained: tuple = ()       # data and enable pin of setup, hold and pulse width
+    timing_note: str = ""
+    power_note: str = ""
+    records: tuple = ()           # further sources of the page
+
+
+LATCH_ARCS = (("Q", "P", "rising_edge", "P rising to Q"), ("Q", "D", "combinational", "D to Q"))
+LATCH_OWN = {"P": "P pulse that leaves Q", "D": "D rise and fall while P is low"}
+LATCH_NOTE = "D to Q is the delay of the open latch, while P is high."
+LATCH_PORTS = {"D": "data", "P": "pulse enable from a phase line, transparent while high"}
+SUPPLY_PORTS = {"VDD": "supply", "VSS": "ground"}
+VOTES = ("A", "B", "C")
+
+KINDS = {
+    "latch": Kind(
+        function=(
+            "``{cell}`` is a pulsed latch{drive}. It is transparent while P is high, so Q follows D, and it "
+            "holds the last value of D while P is low. P comes from ``pl_pgen_1`` on a phase line, and the "
+            "latch closes on the falling edge of P, against which setup and hold are given."),
+        ports={**LATCH_PORTS, "Q": "data output", **SUPPLY_PORTS},
+        arcs=LATCH_ARCS, own=LATCH_OWN, slew=0.15, loads=(0.004, 0.03), constrained=("D", "P"),
+        timing_note=LATCH_NOTE),
+    "tmr": Kind(
+        function=(
+            "``{cell}`` holds one bit of a configuration chain in three pulsed-latch copies (A, B and C) "
+            "and an inverting majority voter. Each copy has its own P inverter, is transparent while P is "
+            "high and holds the complement of D on its storage node (``qa``, ``qb``, ``qc``) while P is low. "
+            "Q is the inverted majority of the three storage nodes, so Q follows D and one upset copy is "
+            "outvoted."),
+        ports={**LATCH_PORTS, "Q": "voted output", **SUPPLY_PORTS},
+        arcs=LATCH_ARCS, own=LATCH_OWN, slew=0.15, loads=(0.004, 0.03), constrained=("D", "P"),
+        timing_note=LATCH_NOTE, records=("schematic", "critical-charge record")),
+    "voter": Kind(
+        function=(
+            "``{cell}`` is a majority voter{drive}. X is high while at least two of A, B and C are high "
+            "(X = AB + BC + CA). A mirror majority gate makes the complement of the majority, and an "
+            "output inverter drives X."),
+        ports={**{name: "vote input" for name in VOTES}, "X": "majority of A, B and C", **SUPPLY_PORTS},
+        arcs=tuple(("X", name, "combinational", f"{name} to X") for name in VOTES),
+        own={name: f"{name} rise and fall with X held" for name in VOTES}, slew=0.15, loads=(0.004, 0.03)),
+    "pulse": Kind(
+        function=(
+            "``{cell}`` makes one high pulse on P for each rising edge of CLK{drive} and drives a phase "
+            "line of pulsed latches. The pulse starts when a buffered CLK rises, and a replica of one "
+            "latch copy's write ends it, so the width follows the write time of the latches across "
+            "corners (pulse width note)."),
+        ports={"CLK": "clock, one pulse for each rising edge", "P": "pulse to a phase line", **SUPPLY_PORTS},
+        arcs=(("P", "CLK", "rising_edge", "CLK rising to P"),),
+        own={"CLK": "CLK rise and fall besides the pulse"}, slew=0.05, loads=(0.02, 0.2),
+        timing_note=(
+            "For CLK rising to P the rise entry is the delay to the rising edge of P and the fall entry the "
+            "delay to its falling edge, so their difference is the width of the pulse at the pin."),
+        power_note="The Liberty splits the energy of one pulse evenly between the two edges of P.",
+        records=("pulse budget record",)),
+}
+FAMILIES = {"pl_lat": "latch", "tplat": "tmr", "maj3": "voter", "pl_pgen": "pulse"}
+
+
+def family_of(cell):
+    """Family, kind and drive of a cell named FAMILY_DRIVE."""
+    match = re.fullmatch(r"(\w+?)_(\d+)", cell)
+    if not match or match.group(1) not in FAMILIES:
+        raise DatasheetError(f"{cell}: no cell kind for this name")
+    return match.group(1), FAMILIES[match.group(1)], int(match.group(2))
+
+
+def drive_words(drive):
+    return DRIVES.get(drive, f"{drive} times the unit output drive")
+
+
+@dataclass(frozen=True)
+class Views:
+    libraries: dict                               # corner to Liberty file
+    lef: Path                                     # folder of CELL.lef
+    gds: Path                                     # folder of CELL.gds
+    pictures: Path                                # folder for CELL.png
+    records: Path = Path("doc/datasheets")        # folder of CELL.qcrit.json
+    schematics: Path = Path("cells")
+    pulse_record: Path = Path("doc/pulse_budget.json")
+
+
+# LIBERTY
 
 def value(item):
     return getattr(item, "value", item)
@@ -50,34 +133,17 @@ def close(first, second):
     return math.isclose(first, second, rel_tol=1e-6, abs_tol=1e-12)
 
 
-# LEF
+@functools.lru_cache(maxsize=8)
+def parsed(text):
+    return parse_liberty(text)
 
-def read_lef(path, cell):
-    """Width, height and port directions of one macro."""
+
+def read_library(path, corner):
     path = Path(path)
     if not path.is_file():
-        raise DatasheetError(f"{path}: no LEF")
-    text = path.read_text()
-    macro = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$",
-                      text, re.MULTILINE | re.DOTALL)
-    if not macro:
-        raise DatasheetError(f"{path}: no macro {cell}")
-    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", macro.group(1), re.MULTILINE)
-    if not size:
-        raise DatasheetError(f"{path}: {cell} has no SIZE")
-    directions = dict(re.findall(r"^\s*PIN\s+(\S+)\s*$.*?^\s*DIRECTION\s+(\w+)\s*;", macro.group(1),
-                                 re.MULTILINE | re.DOTALL))
-    return float(size.group(1)), float(size.group(2)), directions
-
-
-# LIBERTY
-
-def read_cell(path, cell):
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no Liberty file")
+        raise DatasheetError(f"{path}: no Liberty file for {corner}")
     try:
-        library = parse_liberty(path.read_text())
+        library = parsed(path.read_text())
     except Exception as error:
         raise DatasheetError(f"{path}: unreadable Liberty ({error})") from None
     units = {attribute.name: attribute.value for attribute in library.attributes}
@@ -86,10 +152,18 @@ def read_cell(path, cell):
         found = "".join(str(value(part)) for part in found) if isinstance(found, list) else str(value(found))
         if found.lower() != expected.lower():
             raise DatasheetError(f"{path}: {name} is {found}, not {expected}")
+    conditions = str(value(units.get("default_operating_conditions")))
+    if conditions != corner:
+        raise DatasheetError(f"{path}: operating conditions {conditions}, not {corner}")
+    return library
+
+
+def cell_group(library, path, cell):
+    """The cell group of a library, or None when the library has no such cell."""
     cells = library.get_groups("cell", cell)
-    if len(cells) != 1:
+    if len(cells) > 1:
         raise DatasheetError(f"{path}: {len(cells)} cells named {cell}")
-    return cells[0]
+    return cells[0] if cells else None
 
 
 def pin(cell, name, where):
@@ -101,32 +175,42 @@ def pin(cell, name, where):
 
 def arc(group, related, kind, where):
     found = [timing for timing in group.get_groups("timing")
-             if str(value(timing["related_pin"])) == related and str(value(timing["timing_type"])) == kind]
+             if related_pin(timing) == related and str(value(timing.get("timing_type"))) == kind]
     if len(found) != 1:
         raise DatasheetError(f"{where}: {len(found)} {kind} arcs from {related}")
     return found[0]
 
 
-def table_at(timing, name, first, second, where):
-    """One entry of a 2D table, at index values that must be in its indices."""
-    table = timing.get_group(name)
-    if table is None:
-        raise DatasheetError(f"{where}: no {name} table")
+def entry(group, name, where, *points):
+    """One entry of a table with one or two indices, at index values that must be among its indices."""
+    tables = group.get_groups(name)
+    if len(tables) != 1:
+        raise DatasheetError(f"{where}: {len(tables)} {name} tables")
+    table = tables[0]
     try:
         values = table.get_array("values")
-        rows, columns = table.get_array("index_1")[0], table.get_array("index_2")[0]
+        indices = [table.get_array(f"index_{axis}")[0] for axis in range(1, len(points) + 1)]
     except Exception as error:
         raise DatasheetError(f"{where}: unreadable {name} table ({error})") from None
-    row = [index for index, entry in enumerate(rows) if close(entry, first)]
-    column = [index for index, entry in enumerate(columns) if close(entry, second)]
-    if not row or not column:
-        raise DatasheetError(f"{where}: {name} has no entry at {first}, {second}")
-    return float(values[row[0], column[0]])
+    shape = tuple(len(index) for index in indices) if len(points) == 2 else (1, len(indices[0]))
+    if values.shape != shape:
+        raise DatasheetError(f"{where}: {name} holds {values.shape[0]}x{values.shape[1]} values, "
+                             f"not {shape[0]}x{shape[1]}")
+    places = []
+    for index, point in zip(indices, points):
+        found = [place for place, item in enumerate(index) if close(item, point)]
+        if not found:
+            raise DatasheetError(f"{where}: {name} has no index point {point:g}")
+        places.append(found[0])
+    found = float(values[tuple(places) if len(places) == 2 else (0, places[0])])
+    if not math.isfinite(found):
+        raise DatasheetError(f"{where}: {name} holds {found}")
+    return found
 
 
 def number(group, key, where):
     try:
-        found = float(group[key])
+        found = float(value(group[key]))
     except (KeyError, TypeError, ValueError):
         raise DatasheetError(f"{where}: no {key}") from None
     if not math.isfinite(found):
@@ -134,26 +218,171 @@ def number(group, key, where):
     return found
 
 
-def figures(path, cell):
-    """Typical-corner figures, in ps, fF and pW."""
-    library = read_cell(path, cell)
-    where = f"{path}: {cell}"
-    output, data, enable = (pin(library, name, where) for name in ("Q", "D", "P"))
-    found = {"leakage_pw": number(library, "cell_leakage_power", where),
-             "d_ff": 1e3 * number(data, "capacitance", f"{where} D"),
-             "p_ff": 1e3 * number(enable, "capacitance", f"{where} P")}
-    for label, related, kind in (("p_to_q", "P", "rising_edge"), ("d_to_q", "D", "combinational")):
-        timing = arc(output, related, kind, f"{where} Q")
-        for edge in ("rise", "fall"):
-            found[f"{label}_{edge}_ps"] = 1e3 * table_at(timing, f"cell_{edge}", SLEW_NS, LOAD_PF, where)
-    for label, kind in (("setup", "setup_falling"), ("hold", "hold_falling")):
-        timing = arc(data, "P", kind, f"{where} D")
-        for edge in ("rise", "fall"):
-            found[f"{label}_{edge}_ps"] = 1e3 * table_at(timing, f"{edge}_constraint", SLEW_NS, SLEW_NS, where)
+def related_pin(group):
+    found = group.get("related_pin")
+    return None if found is None else str(value(found))
+
+
+def powers(group, related, where):
+    """Internal power groups of a pin, those of one arc or, for related None, the pin's own."""
+    found = [power for power in group.get_groups("internal_power") if related_pin(power) == related]
+    if not found:
+        raise DatasheetError(f"{where}: no internal power" + (f" from {related}" if related else ""))
     return found
 
 
-# CRITICAL CHARGE
+def figures(cell, kind, where):
+    """Figures of one cell at one corner, in ps, fF, pW and fJ."""
+    found = {"area": number(cell, "area", where), "leakage": number(cell, "cell_leakage_power", where),
+             "direction": {}, "capacitance": {}, "delay": {}, "transition": {}, "energy": {}, "own": {}}
+    signals = [name for name in kind.ports if name not in SUPPLIES]
+    names = sorted(str(value(group.args[0])) for group in cell.get_groups("pin"))
+    if names != sorted(signals):
+        raise DatasheetError(f"{where}: pins {' '.join(names)} are not {' '.join(signals)}")
+
+    # Pins
+    for name in signals:
+        group = pin(cell, name, where)
+        found["direction"][name] = str(value(group.get("direction"))).lower()
+        if found["direction"][name] not in ("input", "output", "inout"):
+            raise DatasheetError(f"{where}: pin {name} has no direction")
+        if found["direction"][name] == "input":
+            found["capacitance"][name] = 1e3 * number(group, "capacitance", f"{where} {name}")
+
+    # Arcs
+    small = kind.loads[0]
+    for output, related, timing_type, label in kind.arcs:
+        group = pin(cell, output, where)
+        place = f"{where} {related} to {output}"
+        timing = arc(group, related, timing_type, f"{where} {output}")
+        for load, edge in itertools.product(kind.loads, EDGES):
+            found["delay"][label, load, edge] = 1e3 * entry(timing, f"cell_{edge}", place, kind.slew, load)
+            found["transition"][label, load, edge] = 1e3 * entry(timing, f"{edge}_transition", place,
+                                                                 kind.slew, load)
+        states = powers(group, related, place)
+        found["energy"][label] = {edge: 1e3 * max(entry(state, f"{edge}_power", place, kind.slew, small)
+                                                  for state in states) for edge in EDGES}
+
+    # Own energy of inputs
+    for name in kind.own:
+        place = f"{where} {name}"
+        states = powers(pin(cell, name, where), None, place)
+        found["own"][name] = 1e3 * max(sum(entry(state, f"{edge}_power", place, kind.slew) for edge in EDGES)
+                                       for state in states)
+
+    # Setup, hold and pulse width
+    if kind.constrained:
+        data, enable = kind.constrained
+        for label, timing_type in (("setup", "setup_falling"), ("hold", "hold_falling")):
+            timing = arc(pin(cell, data, where), enable, timing_type, f"{where} {data}")
+            found[label] = {edge: 1e3 * entry(timing, f"{edge}_constraint", f"{where} {label}",
+                                              kind.slew, kind.slew) for edge in EDGES}
+        timing = arc(pin(cell, enable, where), enable, "min_pulse_width", f"{where} {enable}")
+        found["width"] = 1e3 * entry(timing, "rise_constraint", f"{where} pulse width", kind.slew)
+    return found
+
+
+def slowest(found, kind):
+    """Largest delay of every arc and edge at the larger load."""
+    return max(found["delay"][label, kind.loads[-1], edge] for *_, label in kind.arcs for edge in EDGES)
+
+
+def siblings(library, path, cell, kind):
+    """Figures of the other drives of a cell's family that the library holds."""
+    family, _, _ = family_of(cell)
+    others = []
+    for group in library.get_groups("cell"):
+        name = str(value(group.args[0]))
+        match = re.fullmatch(rf"{re.escape(family)}_(\d+)", name)
+        if match and name != cell:
+            others.append((int(match.group(1)), name, figures(group, kind, f"{path}: {name}")))
+    return sorted(others)
+
+
+# PICTURE
+
+STYLE = (  # layer, colour, dither pattern, colour name; later layers are drawn on top
+    ("NWell", 0x888888, 1, None),
+    ("pSD", 0xcc9900, 1, None),
+    ("prBoundary", 0x000000, 1, None),
+    ("Activ", 0x00aa00, 9, "green"),
+    ("GatPoly", 0xcc0000, 0, "red"),
+    ("Cont", 0x000000, 0, "black"),
+    ("Metal1", 0x0066ff, 8, "blue"),
+    ("Via1", 0x330066, 0, "dark violet"),
+    ("Metal2", 0x9933cc, 4, "violet"),
+    ("Metal1.text", 0x000000, 1, None),
+    ("Metal2.text", 0x000000, 1, None),
+)
+VIEW_CONFIG = {"background-color": "#ffffff", "grid-visible": "false", "text-visible": "true",
+               "default-text-size": "0.3", "text-font": "0", "apply-text-trans": "false"}
+PIXELS_PER_UM = 100
+OVERSAMPLING = 3
+FRAME_UM = 0.3
+
+
+def render(gds, cell, out):
+    """Picture of the cell of a GDS file, at a fixed scale and with fixed layer colours."""
+    gds, out = Path(gds), Path(out)
+    _, top = read_cell(gds, cell, DatasheetError)
+    box = top.dbbox()
+    if box.empty():
+        raise DatasheetError(f"{gds}: cell {cell} is empty")
+    box = box.enlarged(FRAME_UM)
+
+    view = lay.LayoutView()
+    for key, setting in VIEW_CONFIG.items():
+        view.set_config(key, setting)
+    index = view.load_layout(str(gds), False)
+    view.select_cell(view.cellview(index).layout().cell(cell).cell_index(), index)
+    view.clear_layers()
+    for name, colour, dither, _ in STYLE:
+        node = lay.LayerPropertiesNode()
+        node.source = "{}/{}@1".format(*LAYERS[name])
+        node.fill_color = node.frame_color = colour
+        node.dither_pattern = dither
+        view.insert_layer(view.end_layers(), node)
+    view.max_hier()
+
+    out.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        view.save_image_with_options(str(out), round(box.width() * PIXELS_PER_UM),
+                                     round(box.height() * PIXELS_PER_UM), 1, OVERSAMPLING, 0, box, False)
+    except RuntimeError as error:
+        raise DatasheetError(f"{out}: picture not written ({error})") from None
+    return out
+
+
+def legend():
+    filled = [f"{name} {colour}" for name, _, _, colour in STYLE if colour]
+    outlined = [name for name, _, _, colour in STYLE if not colour and not name.endswith(".text")]
+    filled[0] = filled[0].replace(" ", " is ", 1)
+    return f"{series(filled)}. {series(outlined)} are drawn as outlines, and the pin labels are shown."
+
+
+# STUDY RECORDS
+
+def source(record):
+    text = f"``{record['command']}`` on commit {record['commit'][:7]}"
+    if record["uncommitted"]:
+        text += f", with uncommitted changes in {', '.join(f'``{name}``' for name in record['uncommitted'])}"
+    return text
+
+
+def read_pulse_record(path, corners):
+    """Width of the pulse at the far latch at each corner, from a pulse budget record."""
+    try:
+        record = pulse_budget.read_record(path)
+    except pulse_budget.BudgetError as error:
+        raise DatasheetError(str(error)) from None
+    widths = {}
+    for corner in corners:
+        line = record["corners"][corner]["line"]
+        if line["runt"]:
+            raise DatasheetError(f"{path}: the far pulse at {corner} is a runt and has no width")
+        widths[corner] = line["width_ps"]
+    return record, widths
+
 
 def read_record(path, nets):
     """Critical-charge rows of a study record, which must cover exactly the given nets at both bits."""
@@ -171,8 +400,10 @@ def read_record(path, nets):
             raise DatasheetError(f"{path}: no {key}")
     if not re.fullmatch(r"[0-9a-f]{40}", str(record["commit"])):
         raise DatasheetError(f"{path}: commit is not a 40-digit hash")
-    if record["corner"] != CORNER:
-        raise DatasheetError(f"{path}: corner {record['corner']}, not {CORNER}")
+    if record["corner"] != TYPICAL:
+        raise DatasheetError(f"{path}: corner {record['corner']}, not {TYPICAL}")
+    if not isinstance(record["uncommitted"], list):
+        raise DatasheetError(f"{path}: uncommitted is no list")
 
     charges = {}
     for row in record["nodes"] if isinstance(record["nodes"], list) else [None]:
@@ -203,6 +434,10 @@ def read_record(path, nets):
             if charges[(net.lower(), bit)]["copy"] != expected:
                 raise DatasheetError(f"{path}: node {net} is marked {charges[(net.lower(), bit)]['copy']}, "
                                      f"not {expected}")
+    for key in ("rise_ps", "fall_ps", "resolution_fc"):
+        found = record.get(key)
+        if not isinstance(found, (int, float)) or isinstance(found, bool) or not math.isfinite(found):
+            raise DatasheetError(f"{path}: no {key}")
     return record, charges
 
 
@@ -213,6 +448,10 @@ def netlist_nets(path):
         return seu.strike_nodes(ports, nets)
     except seu.BenchError as error:
         raise DatasheetError(str(error)) from None
+
+
+def group_of(net):
+    return bench().copy_of(net) or "z"
 
 
 # STORAGE NODE SPACING
@@ -251,7 +490,7 @@ def layout_diffusion(cell):
         raise DatasheetError(f"nipla.layout.{cell}: no storage_diffusion ({error})") from None
 
 
-# PAGE
+# TEXT
 
 def table(header, rows, widths):
     lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
@@ -260,111 +499,267 @@ def table(header, rows, widths):
     return "\n".join(lines)
 
 
-def charge_text(row):
-    charge = row["qcrit_fc"]
-    return charge if isinstance(charge, str) else f"{charge:.1f}"
+def corner_table(corners, rows):
+    return table(("Figure", *corners), rows, (40, *[60 // len(corners)] * len(corners)))
 
 
 def paragraph(*sentences):
     return textwrap.fill(" ".join(sentences), width=100, break_long_words=False, break_on_hyphens=False)
 
 
-def page(cell, lib, lef, record_path, schematic, diffusions):
-    width, height, directions = read_lef(lef, cell)
-    if set(directions) != set(PORTS[cell]):
-        raise DatasheetError(f"{lef}: pins {' '.join(sorted(directions))} are not {' '.join(PORTS[cell])}")
-    found = figures(lib, cell)
-    nets = netlist_nets(schematic)
-    record, charges = read_record(record_path, nets)
-    distance, pair = smallest_distance(diffusions)
+def series(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
 
-    # PORTS
-    capacitance = {"D": f"{found['d_ff']:.2f}", "P": f"{found['p_ff']:.2f}"}
-    ports = [(f"``{name}``", directions[name].lower(), capacitance.get(name, ""), use)
-             for name, use in PORTS[cell].items()]
 
-    # TIMING
-    timing = [(name, f"{found[key + '_rise_ps']:.0f}", f"{found[key + '_fall_ps']:.0f}") for name, key in (
-        ("P rising to Q delay", "p_to_q"), ("D to Q delay, P high", "d_to_q"),
-        ("Setup of D to P falling", "setup"), ("Hold of D after P falling", "hold"))]
-    slew, load = f"{SLEW_NS * 1e3:.0f}", f"{LOAD_PF * 1e3:.0f}"
+def heading(title, mark="-"):
+    return f"{title}\n{mark * len(title)}"
 
-    # CRITICAL CHARGE
+
+def whole(number):
+    text = f"{number:.0f}"
+    return "0" if text == "-0" else text
+
+
+def pair(values, digits=whole):
+    return f"{digits(values['rise'])} / {digits(values['fall'])}"
+
+
+def energy(number):
+    text = f"{number:.1f}" if abs(number) >= 1 else f"{number:.2f}"
+    return text.replace("-0.00", "0.00")
+
+
+def femto(load):
+    return f"{load * 1e3:g}"
+
+
+def capacitance_text(capacitance):
+    return "" if capacitance is None else f"{capacitance:.2f}"
+
+
+def charge_text(row):
+    charge = row["qcrit_fc"]
+    return charge if isinstance(charge, str) else f"{charge:.1f}"
+
+
+# SECTIONS
+
+def timing_sections(cell, kind, found, names):
+    corners = list(found)
+    rows = []
+    for output, _, _, label in kind.arcs:
+        for load in kind.loads:
+            rows.append((f"{label} delay, {femto(load)} fF",
+                         *[pair({edge: found[corner]["delay"][label, load, edge] for edge in EDGES})
+                           for corner in corners]))
+        for load in kind.loads:
+            rows.append((f"{label} transition, {femto(load)} fF",
+                         *[pair({edge: found[corner]["transition"][label, load, edge] for edge in EDGES})
+                           for corner in corners]))
+    outputs = sorted({output for output, *_ in kind.arcs})
+    text = [
+        heading("Timing"),
+        paragraph(
+            f"The figures are read from the Liberty files {series(f'``{name}``' for name in names)}",
+            f"at {kind.slew * 1e3:g} ps input transition, into {femto(kind.loads[0])} and {femto(kind.loads[1])}",
+            f"fF. Each entry gives rise / fall in ps, for the edge of {series(outputs)}.",
+            kind.timing_note),
+        corner_table(corners, rows),
+    ]
+    if kind.constrained:
+        data, enable = kind.constrained
+        rows = [
+            (f"Setup of {data} to {enable} falling", *[pair(found[corner]["setup"]) for corner in corners]),
+            (f"Hold of {data} after {enable} falling", *[pair(found[corner]["hold"]) for corner in corners]),
+            (f"Least {enable} pulse width", *[whole(found[corner]["width"]) for corner in corners]),
+        ]
+        text += [
+            paragraph(
+                f"Setup and hold are taken at {kind.slew * 1e3:g} ps on both {data} and {enable}, and a rise or",
+                f"fall entry refers to the edge of {data}. The least pulse width is the narrowest high pulse",
+                f"on {enable}, with {kind.slew * 1e3:g} ps edges, that writes both levels over the opposite one."),
+            corner_table(corners, rows),
+        ]
+    return text
+
+
+def power_sections(kind, found):
+    corners = list(found)
+    rows = [("Leakage (pW)", *[whole(found[corner]["leakage"]) for corner in corners])]
+    for output, _, _, label in kind.arcs:
+        rows.append((f"{label} energy (fJ)",
+                     *[pair(found[corner]["energy"][label], energy) for corner in corners]))
+    for name, label in kind.own.items():
+        rows.append((f"{label} (fJ)", *[energy(found[corner]["own"][name]) for corner in corners]))
+    return [
+        heading("Power"),
+        paragraph(
+            "Leakage is the cell leakage power of the Liberty files. The internal energy of an arc is read at",
+            f"{kind.slew * 1e3:g} ps input transition and {femto(kind.loads[0])} fF, and where the Liberty",
+            "gives it for several states of the other inputs the largest is kept. The own energy of an input",
+            "is the energy booked on the pin itself for one rise and one fall, also the largest over its",
+            "states.",
+            kind.power_note),
+        corner_table(corners, rows),
+    ]
+
+
+def drive_section(cell, kind, area, found, others):
+    load = femto(kind.loads[-1])
+    sentences = []
+    for drive, name, figures_of in others:
+        sentences += [
+            f"``{name}`` has the same function with {drive_words(drive)}. It takes",
+            f"{figures_of['area']:.2f} um2 and its slowest delay into {load} fF at {TYPICAL} is",
+            f"{whole(slowest(figures_of, kind))} ps, against {area:.2f} um2 and {whole(slowest(found, kind))} ps",
+            f"for ``{cell}``."]
+    return [heading("Other drives"), paragraph(*sentences)]
+
+
+def pulse_section(record, widths):
+    corners = list(widths)
+    return [
+        heading("Pulse width at the far latch"),
+        paragraph(
+            "The generator drives the phase line model of the pulse width note (section Phase line model),",
+            "and the width of the pulse at 50 % of VDD is read at the P pin of the far latch. The widths",
+            f"come from {source(record)}."),
+        corner_table(corners, [("Width at the far latch (ps)", *[whole(widths[corner]) for corner in corners])]),
+    ]
+
+
+def charge_sections(cell, record, charges, nets, distance, pair_of):
     rows = []
     for net in sorted(nets, key=lambda net: (group_of(net), net.lower())):
         zero, one = charges[(net.lower(), 0)], charges[(net.lower(), 1)]
         copy = "shared" if zero["copy"] == "shared" else zero["copy"].upper()
         rows.append((f"``{net}``", copy, charge_text(zero), charge_text(one)))
-    uncommitted = record["uncommitted"]
-    if not isinstance(uncommitted, list):
-        raise DatasheetError(f"{record_path}: uncommitted is no list")
-    source = f"``{record['command']}`` on commit {record['commit'][:7]}, on ``{record['netlist']}``"
-    if uncommitted:
-        source += f", with uncommitted changes in {', '.join(f'``{name}``' for name in uncommitted)}"
-
-    sections = [
-        f".. Generated by nipla/datasheet.py from the Liberty, LEF, schematic and critical-charge\n"
-        f"   record of {cell}. Do not edit; run python -m nipla.datasheet --out doc/datasheets {cell}.",
-        f"{cell}\n{'=' * len(cell)}",
-        paragraph(FUNCTION[cell]),
-        "Ports\n-----",
-        table(("Port", "Direction", "Capacitance (fF)", "Use"), ports, (10, 12, 16, 62)),
-        "Size and timing\n---------------",
+    return [
+        heading("Critical charge"),
         paragraph(
-            f"The cell is {width:.2f} um wide and {height:.2f} um high, {width * height:.2f} um2.",
-            f"The figures below are read from the Liberty file ``{Path(lib).name}`` ({CORNER}) at {slew} ps input",
-            f"transition and {load} fF on Q. Setup and hold are taken at {slew} ps on both D and P.",
-            "A rise or fall column refers to the edge of Q for delays and to the edge of D for setup",
-            "and hold."),
-        table(("Figure", "Rise (ps)", "Fall (ps)"), timing, (50, 25, 25)),
-        paragraph(f"The cell leakage power in the Liberty file is {found['leakage_pw']:.0f} pW."),
-        "Critical charge\n---------------",
-        paragraph(
-            f"A double-exponential current with {fmt(record, 'rise_ps')} ps rise and",
-            f"{fmt(record, 'fall_ps')} ps fall time constants is injected on one node at a time during",
+            f"A double-exponential current with {record['rise_ps']:g} ps rise and",
+            f"{record['fall_ps']:g} ps fall time constants is injected on one node at a time during",
             "a hold, with D opposite to the stored bit, in the direction that pulls the node away from",
             "its level. For a node of one copy the table gives the least charge that flips that copy's",
             "stored bit, which the voter then masks. The voter's nodes and Q are shared by the three",
             "copies, and for them the table gives the least charge that drives Q past half of VDD at",
-            f"any time. Charges are bisected to {fmt(record, 'resolution_fc')} fC up to {UPPER_FC:g} fC",
-            f"at {CORNER}. The stored bit is the value of Q. The figures come from {source}."),
+            f"any time. Charges are bisected to {record['resolution_fc']:g} fC up to {UPPER_FC:g} fC",
+            f"at {TYPICAL}. The stored bit is the value of Q. The figures come from {source(record)},",
+            f"on ``{record['netlist']}``."),
         table(("Node", "Copy", "Stored 0 (fC)", "Stored 1 (fC)"), rows, (28, 16, 28, 28)),
-        "Storage node spacing\n--------------------",
+        heading("Storage node spacing"),
         paragraph(
             "One particle track can deposit charge on neighbouring nodes, so the storage nodes of the",
             "three copies are placed apart. The smallest distance between the drain diffusions of two",
-            f"storage nodes is {distance:.2f} um (``{pair[0]}`` to ``{pair[1]}``), from",
+            f"storage nodes is {distance:.2f} um (``{pair_of[0]}`` to ``{pair_of[1]}``), from",
             f"``nipla/layout/{cell}.py``."),
     ]
+
+
+# PAGE
+
+def page(cell, views):
+    """Text of the datasheet page of a cell; its picture is written to views.pictures."""
+    family, kind_name, drive = family_of(cell)
+    kind = KINDS[kind_name]
+    corners = list(views.libraries)
+    if TYPICAL not in corners:
+        raise DatasheetError(f"no Liberty file for {TYPICAL}, which gives the pin capacitances")
+
+    # LEF
+    lef = Path(views.lef) / f"{cell}.lef"
+    try:
+        shape = macro(lef, cell)
+    except LefError as error:
+        raise DatasheetError(str(error)) from None
+    if set(shape.pins) != set(kind.ports):
+        raise DatasheetError(f"{lef}: pins {' '.join(shape.pins)} are not {' '.join(kind.ports)}")
+
+    # LIBERTY
+    found, names = {}, []
+    for corner in corners:
+        path = Path(views.libraries[corner])
+        library = read_library(path, corner)
+        group = cell_group(library, path, cell)
+        if group is None:
+            raise DatasheetError(f"{path}: no cell {cell}")
+        found[corner] = figures(group, kind, f"{path}: {cell}")
+        if not math.isclose(found[corner]["area"], shape.area, rel_tol=1e-4):
+            raise DatasheetError(f"{path}: area of {cell} is {found[corner]['area']:g} um2, "
+                                 f"not {shape.area:g} as in {lef}")
+        for name, direction in found[corner]["direction"].items():
+            if direction != shape.pins[name].lower():
+                raise DatasheetError(f"{path}: {cell} pin {name} is {direction}, not {shape.pins[name].lower()}")
+        names.append(path.name)
+        if corner == TYPICAL:
+            others = siblings(library, path, cell, kind)
+
+    # RECORDS
+    if kind_name == "pulse":
+        pulse_record, widths = read_pulse_record(views.pulse_record, corners)
+    if kind_name == "tmr":
+        nets = netlist_nets(Path(views.schematics) / f"{cell}.cdl")
+        record, charges = read_record(Path(views.records) / f"{cell}.qcrit.json", nets)
+        distance, pair_of = smallest_distance(layout_diffusion(cell))
+
+    render(Path(views.gds) / f"{cell}.gds", cell, Path(views.pictures) / f"{cell}.png")
+
+    capacitances = found[TYPICAL]["capacitance"]
+    ports = [(f"``{name}``", shape.pins[name].lower(), capacitance_text(capacitances.get(name)), use)
+             for name, use in kind.ports.items()]
+    drive_text = "" if drive == 1 else f" with {drive_words(drive)} of ``{family}_1``"
+    sources = series(("Liberty files", "LEF", "GDS", *kind.records))
+    header = (f"Generated by nipla/datasheet.py from the {sources} of {cell}. Do not edit; make datasheet "
+              "rebuilds it in build/datasheets and its picture in build/doc.")
+    sections = [
+        textwrap.fill(header, width=100, initial_indent=".. ", subsequent_indent="   "),
+        heading(cell, "="),
+        paragraph(kind.function.format(cell=cell, drive=drive_text)),
+        heading("Ports"),
+        paragraph(f"Input capacitances are those of {TYPICAL}."),
+        table(("Port", "Direction", "Capacitance (fF)", "Use"), ports, (10, 12, 16, 62)),
+        heading("Layout"),
+        paragraph(
+            f"The cell is {shape.width:.2f} um wide and {shape.height:.2f} um high, {shape.area:.2f} um2.",
+            "The picture is drawn by KLayout from the GDS that ``make layout`` writes.", legend()),
+        f".. image:: {cell}.png\n   :alt: Layout of {cell}",
+        *timing_sections(cell, kind, found, names),
+        *power_sections(kind, found),
+    ]
+    if others:
+        sections += drive_section(cell, kind, shape.area, found[TYPICAL], others)
+    if kind_name == "pulse":
+        sections += pulse_section(pulse_record, widths)
+    if kind_name == "tmr":
+        sections += charge_sections(cell, record, charges, nets, distance, pair_of)
     return "\n\n".join(sections) + "\n"
 
 
-def fmt(record, key):
-    found = record.get(key)
-    if not isinstance(found, (int, float)) or isinstance(found, bool) or not math.isfinite(found):
-        raise DatasheetError(f"critical-charge record: no {key}")
-    return f"{found:g}"
-
-
-def group_of(net):
-    copy = bench().copy_of(net)
-    return copy or "z"
-
+# COMMAND LINE
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m nipla.datasheet")
-    parser.add_argument("cells", nargs="+", metavar="CELL", choices=sorted(FUNCTION))
+    parser = argparse.ArgumentParser(prog="python -m nipla.datasheet",
+                                     description="Write the datasheet page and layout picture of each cell.")
+    parser.add_argument("cells", nargs="+", metavar="CELL")
     parser.add_argument("--out", required=True, help="folder for CELL.rst")
-    parser.add_argument("--lib", default=f"lib/nipla_{CORNER}.lib")
+    parser.add_argument("--libs", default="lib", help="folder of nipla_CORNER.lib")
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS, metavar="CORNER")
     parser.add_argument("--lef", default="lef", help="folder of CELL.lef")
+    parser.add_argument("--gds", default="build/gds", help="folder of CELL.gds")
+    parser.add_argument("--pictures", default="build/doc", help="folder for CELL.png")
     parser.add_argument("--records", default="doc/datasheets", help="folder of CELL.qcrit.json")
     parser.add_argument("--schematics", default="cells", help="folder of CELL.cdl")
+    parser.add_argument("--pulse-record", default="doc/pulse_budget.json")
     arguments = parser.parse_args(argv)
+
+    views = Views(libraries={corner: Path(arguments.libs) / f"nipla_{corner}.lib" for corner in arguments.corners},
+                  lef=Path(arguments.lef), gds=Path(arguments.gds), pictures=Path(arguments.pictures),
+                  records=Path(arguments.records), schematics=Path(arguments.schematics),
+                  pulse_record=Path(arguments.pulse_record))
     for cell in arguments.cells:
         try:
-            text = page(cell, arguments.lib, Path(arguments.lef) / f"{cell}.lef",
-                        Path(arguments.records) / f"{cell}.qcrit.json",
-                        Path(arguments.schematics) / f"{cell}.cdl", layout_diffusion(cell))
+            text = page(cell, views)
         except DatasheetError as error:
             print(f"datasheet: {error}", file=sys.stderr)
             return 1

@@ -432,3 +432,126 @@ def test_stale_launch_record_refuses_the_document(repo, tmp_path):
     git(repo, "commit", "-q", "-a", "-m", "second")
     with pytest.raises(StudyError, match="stale.*nipla.study.launch"):
         build(repo, record_file(tmp_path, latch_compare.head_commit(repo)), path)
+
+
+# TWO-FINGER CELLS
+
+DRIVE = "python -m nipla.study.drive_compare --record doc/drive_compare.json"
+DRIVE_CASE = Path(__file__).parent / "cases" / "drive_compare" / "record.json"
+DRIVE_TITLES = ("Latch with a two-finger output", "Two output fingers against one", "Voter with a two-finger output")
+
+
+def drive_file(folder, commit, change=None):
+    record = json.loads(DRIVE_CASE.read_text())
+    record["commit"] = commit
+    if change:
+        change(record)
+    path = folder / "drive_compare.json"
+    path.write_text(json.dumps(record))
+    return path
+
+
+def drive_build(repo, folder, drive_path):
+    commit = latch_compare.head_commit(repo)
+    return comparison.build(record_file(folder, commit), lef_folder=lef_folder(folder / "lef"), kit_lef=kit_lef(),
+                            root=repo, launch_path=launch_file(folder, commit), drive_path=drive_path)
+
+
+def drive_part(text):
+    return text[text.index(DRIVE_TITLES[0]):]
+
+
+def test_drive_sections_name_their_run(repo, tmp_path):
+    commit = latch_compare.head_commit(repo)
+    text = drive_build(repo, tmp_path, drive_file(tmp_path, commit))
+    assert text.splitlines()[0].endswith(f"and {tmp_path.as_posix()}/drive_compare.json; do not edit.")
+    part = drive_part(text)
+    blocks = [" ".join(block.split()) for block in part.split("\n\n")]
+    tables = [number for number, block in enumerate(blocks) if block.startswith(".. list-table::")]
+    assert len(tables) == 8
+    for number in tables:
+        assert f"``{DRIVE}`` on commit {commit[:7]}" in blocks[number - 1] or "same run" in blocks[number - 1]
+    for title in DRIVE_TITLES:
+        opening = part[part.index(title):]
+        opening = " ".join(opening[:opening.index(".. list-table::")].split())
+        assert f"``{DRIVE}`` on commit {commit[:7]}" in opening
+
+
+def test_drive_sections_leave_the_others_unchanged(repo, tmp_path):
+    commit = latch_compare.head_commit(repo)
+    before = build(repo, record_file(tmp_path, commit))
+    after = drive_build(repo, tmp_path, drive_file(tmp_path, commit))
+    assert after[:after.index(DRIVE_TITLES[0])].rstrip().splitlines()[1:] == before.rstrip().splitlines()[1:]
+
+
+def test_drive_figures_reach_their_rows(repo, tmp_path):
+    text = drive_part(drive_build(repo, tmp_path, drive_file(tmp_path, latch_compare.head_commit(repo))))
+    assert row(text, "``pl_lat_2``") == ["21.77", "0.71", "``build/lef/pl_lat_2.lef``"]
+    assert row(text, "Kit Liberty, ``sg13g2_dlhq_1`` GATE to Q (ps)") == ["173.0 / 182.0", "263.0 / 279.6",
+                                                                           "117.8 / 125.8"]
+    assert row(text, "P to Q rise") == ["170.5 / 216.2 (-21.1 %)", "262.1 / 332.4 (-21.1 %)", "119.6 / 147.7 (-19.0 %)"]
+    assert row(text, "Kit Liberty, two NAND stages into 40 fF (ps)") == ["190.1 / 234.7", "290.0 / 373.3",
+                                                                          "128.7 / 162.9"]
+    assert row(text, "``pl_lat_2`` write 0 to 1, 40 fF less 4 fF (fJ)") == ["52.24", "42.32", "62.98"]
+    assert row(text, "36 fF times VDD squared (fJ)") == ["51.84", "41.99", "62.73"]
+    assert " ".join(text.split()).count("``pl_lat_2`` is faster than ``pl_lat_1`` on every arc at every corner.") == 1
+
+
+@pytest.mark.parametrize("margin, sentence", [
+    (0.0, "``pl_lat_2`` is not faster than ``pl_lat_1`` on D to Q fall at slow_1p08V_125C. It takes 367.6 ps "
+          "against 367.6 ps, which is 0.0 ps (+0.0 %) more."),
+    (5.0, "``pl_lat_2`` is not faster than ``pl_lat_1`` on D to Q fall at slow_1p08V_125C. It takes 372.6 ps "
+          "against 367.6 ps, which is 5.0 ps (+1.4 %) more."),
+    (-0.01, "``pl_lat_2`` is faster than ``pl_lat_1`` on every arc at every corner."),
+])
+def test_second_drive_not_faster_is_said_plainly(repo, tmp_path, margin, sentence):
+    def slower(record):
+        latches = record["corners"][SLOW]["latches"]
+        latches["pl_lat_2"]["40ff"]["data_ps"]["fall"] = latches["pl_lat_1"]["40ff"]["data_ps"]["fall"] + margin
+
+    text = drive_part(drive_build(repo, tmp_path, drive_file(tmp_path, latch_compare.head_commit(repo), slower)))
+    flat = " ".join(text.split())
+    assert sentence in flat
+    assert flat.count("is not faster than") == (margin >= 0)
+
+
+@pytest.mark.parametrize("pin, edge, side, other", [("A", "rise", "B&!C", ("C", "fall", "A&!B")),
+                                                    ("C", "fall", "A&!B", ("A", "rise", "B&!C"))])
+def test_slowest_voter_input_is_named(repo, tmp_path, pin, edge, side, other):
+    def slow(record):
+        delays = record["corners"][TYPICAL]["voters"]["maj3_2"]["4ff"]["delay_ps"]
+        delays[pin][edge][side] = 500.0
+        delays[other[0]][other[1]][other[2]] = 499.0
+
+    text = drive_part(drive_build(repo, tmp_path, drive_file(tmp_path, latch_compare.head_commit(repo), slow)))
+    assert row(text, "``maj3_2`` slowest input into 4 fF")[0] == f"{pin}, {edge} under ``{side}``"
+    entries = row(text, "``maj3_2`` X rise / fall into 4 fF, slowest arc (ps)")[0].split(" / ")
+    assert entries[("rise", "fall").index(edge)] == f"500.0 ({pin}, ``{side}``)"
+    assert entries[("rise", "fall").index(other[1])] == f"499.0 ({other[0]}, ``{other[2]}``)"
+
+
+def test_garbled_drive_record_fails(repo, tmp_path):
+    path = drive_file(tmp_path, latch_compare.head_commit(repo), lambda record: record["corners"].pop(TYPICAL))
+    with pytest.raises(StudyError, match="corners must be"):
+        drive_build(repo, tmp_path, path)
+
+
+def test_missing_drive_record_fails(repo, tmp_path):
+    with pytest.raises(StudyError, match="no record"):
+        drive_build(repo, tmp_path, tmp_path / "drive_compare.json")
+
+
+@pytest.mark.parametrize("name, stale", [("cells/pl_lat_2.cdl", True), ("cells/maj3_2.cdl", True),
+                                         ("nipla/study/drive_compare.py", True), ("lef/maj3_2.lef", True),
+                                         ("cells/tplat_1.cdl", False), ("doc/note.rst", False)])
+def test_drive_record_older_than_its_inputs(repo, tmp_path, name, stale):
+    path = drive_file(tmp_path, latch_compare.head_commit(repo))
+    (repo / name).parent.mkdir(parents=True, exist_ok=True)
+    (repo / name).write_text("changed\n")
+    git(repo, "add", "-A")
+    git(repo, "commit", "-q", "-m", "second")
+    if stale:
+        with pytest.raises(StudyError, match="stale.*nipla.study.drive_compare"):
+            drive_build(repo, tmp_path, path)
+    else:
+        drive_build(repo, tmp_path, path)

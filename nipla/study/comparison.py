@@ -7,17 +7,19 @@ import textwrap
 from pathlib import Path
 
 from nipla import lef, spice
+from nipla.char import gate
 from nipla.char.latch import SETTLE
 from nipla.study.latch_compare import (ENABLES, KIT_CELL, OWN_CELL, ROOT, StudyError, head_commit,
                                        read_record, require_clean)
-from nipla.study import launch
+from nipla.study import drive_compare, launch
 from nipla.study import record as study_record
 from nipla.template import SITE_WIDTH
 
 COMMAND = "python -m nipla.study.comparison"
-KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+KIT_LEF = drive_compare.KIT_LEF
 RECORD = "doc/comparison.json"
 LAUNCH_RECORD = "doc/launch.json"
+DRIVE_RECORD = "doc/drive_compare.json"
 OUT = "doc/comparison.rst"
 
 # KIT REFERENCES (cell: count)
@@ -30,6 +32,11 @@ LATCH_INPUTS = ("nipla/study/latch_compare.py", "nipla/char/bench.py", "nipla/ch
                 "nipla/char/latch.py", "nipla/spice.py", "nipla/layout", "nipla/template.py", f"cells/{OWN_CELL}.cdl")
 LAUNCH_INPUTS = ("nipla/study/launch.py", "nipla/study/pulse_budget.py", f"cells/{launch.LATCH}.cdl",
                  f"nipla/layout/{launch.LATCH}.py")
+DRIVE_CELLS = (drive_compare.LATCH, drive_compare.FIRST_LATCH, drive_compare.VOTER)
+DRIVE_INPUTS = ("nipla/study/drive_compare.py", "nipla/study/latch_compare.py", "nipla/char/bench.py",
+                "nipla/char/measure.py", "nipla/char/latch.py", "nipla/char/gate.py", "nipla/chain/demo.py",
+                "nipla/spice.py", "nipla/lef.py", "nipla/layout", "nipla/template.py",
+                *(f"cells/{cell}.cdl" for cell in DRIVE_CELLS), *(f"lef/{cell}.lef" for cell in DRIVE_CELLS))
 
 # CELLS OF A CHAIN BIT (the chain's kit delay cells left out)
 GENERATOR = "pl_pgen_1"
@@ -281,15 +288,208 @@ def launch_section(record, record_name, chain, own_run):
     return lines + [""] + paragraph(decision(figures))[:-1]
 
 
-def document(rows, kit, record, record_name, command, commit, kit_lef, launch_record, launch_name, chain):
+# SECOND OUTPUT DRIVE
+
+def drive_loads(record):
+    """Labels of the record's loads, the keys of the smaller and the larger, and the label of their difference."""
+    loads = {load: f"{value * 1000:g} fF" for load, value in record["loads_pf"].items()}
+    small, large = drive_compare.SMALL_LOAD, drive_compare.FAST_LOAD
+    added = f"{(record['loads_pf'][large] - record['loads_pf'][small]) * 1000:g} fF"
+    return loads, small, large, added
+
+
+def arc_name(arc):
+    return drive_compare.ARC_NAMES[arc].format(enable=drive_compare.ENABLES[drive_compare.LATCH])
+
+
+def against(second, first):
+    return f"{second:.1f} / {first:.1f} ({drive_compare.change(second, first):+.1f} %)"
+
+
+def latch_drive_section(record, record_name):
+    """The sections on pl_lat_2, against the kit latch and against pl_lat_1."""
+    own, first, kit = (literal(cell) for cell in (drive_compare.LATCH, drive_compare.FIRST_LATCH,
+                                                  drive_compare.KIT_LATCH))
+    run = f"{literal(record['command'])} on commit {record['commit'][:7]}"
+    corners = record["corners"]
+    loads, small, large, added = drive_loads(record)
+    area = record["areas_um2"]
+    enables = drive_compare.ENABLES
+
+    def each(make):
+        return [make(figures["latches"], corner) for corner, figures in corners.items()]
+
+    lines = ["", "Latch with a two-finger output", "------------------------------", ""]
+    lines += paragraph(f"{own} is {first} with a two-finger output inverter. We set it against the kit latch {kit} "
+                       f"and against {first}, into {loads[small]} and {loads[large]} on Q. The three cells run "
+                       "through the bench of the section on enable to Q, on the netlists that ``signoff extract`` "
+                       f"writes, with one instance for each load and an input slew of {record['slew_ns']:g} ns. "
+                       "After the four enable pulses the enable is held high while D rises and falls, which gives "
+                       "D to Q of the transparent latch. Every delay runs from the input at 50 % to Q at 50 %.")
+    lines += paragraph(f"Our areas are those of the LEF macros that the run read, and the kit latch's is that of the "
+                       f"kit LEF. These figures come from {run}, which wrote {literal(record_name)}.")
+    area_rows = [[literal(cell), f"{area[cell]:.2f}",
+                  quotient(area[cell], area[drive_compare.KIT_LATCH], f"{cell} area"),
+                  literal(record["lefs"][cell]["path"])] for cell in (drive_compare.LATCH, drive_compare.FIRST_LATCH)]
+    area_rows.append([kit, f"{area[drive_compare.KIT_LATCH]:.2f}", "1.00", "kit LEF"])
+    lines += table((25, 20, 20, 35), ["Cell", "Area (um2)", f"Ratio to {kit}", "LEF"], area_rows)
+
+    # DELAYS BY LOAD
+    lines += [""] + paragraph(f"The kit Liberty rows give the tables of {kit} at the same slew and load, as a check "
+                              f"on the bench. The study refuses a run in which {kit} strays more than "
+                              f"{drive_compare.LIBERTY_TOLERANCE:.0%} from them. A delay ratio is that of the slower "
+                              f"edges of {own} and {kit}. The delays into {loads[small]} come from the same run.")
+    for load in (small, large):
+        if load != small:
+            lines += [""] + paragraph(f"The delays into {loads[load]} come from the same run.")
+        rows = []
+        for arc in drive_compare.LATCH_ARCS:
+            name = drive_compare.ARC_NAMES[arc]
+            rows += [[f"{literal(cell)} {name.format(enable=enables[cell])}, rise / fall (ps)"]
+                     + each(lambda latches, corner: pair(latches[cell][load][arc], "rise", "fall", 1))
+                     for cell in enables]
+            rows.append([f"Kit Liberty, {kit} {name.format(enable=enables[drive_compare.KIT_LATCH])} (ps)"]
+                        + [pair(figures["kit_liberty"]["latch"][load][arc], "rise", "fall", 1)
+                           for figures in corners.values()])
+            rows.append([f"Delay ratio, {arc_name(arc)}"] + each(lambda latches, corner: quotient(
+                max(latches[drive_compare.LATCH][load][arc].values()),
+                max(latches[drive_compare.KIT_LATCH][load][arc].values()),
+                f"{corner} {arc_name(arc)} into {loads[load]}")))
+        lines += table((34, 22, 22, 22), [f"Into {loads[load]}"] + list(corners), rows)
+
+    # WRITE ENERGY
+    lines += [""] + paragraph("A write's supply energy is taken as in the section on enable to Q, so it contains the "
+                              f"charge of the load on a write of a 1. The write of a 1 into {loads[large]} less that "
+                              f"into {loads[small]} must then come close to {added} times VDD squared, and the study "
+                              f"refuses a difference that is more than {drive_compare.ENERGY_TOLERANCE:.0%} away. "
+                              "These figures come from the same run.")
+    rows = [[f"{literal(cell)} write 0 to 1 / 1 to 0 into {loads[load]} (fJ)"]
+            + each(lambda latches, corner: pair(latches[cell][load]["energy_fj"], "write_rise", "write_fall", 2))
+            for cell in enables for load in (small, large)]
+    rows += [[f"{literal(cell)} write 0 to 1, {loads[large]} less {loads[small]} (fJ)"]
+             + each(lambda latches, corner: f"{drive_compare.added_energy(latches[cell], 'write_rise'):.2f}")
+             for cell in enables]
+    rows.append([f"{added} times VDD squared (fJ)"]
+                + [f"{drive_compare.load_energy(corner, record['loads_pf']):.2f}" for corner in corners])
+    lines += table((34, 22, 22, 22), ["Figure"] + list(corners), rows)
+
+    # TWO FINGERS AGAINST ONE
+    fast = drive_compare.FAST_LOAD
+    lines += ["", "Two output fingers against one", "------------------------------", ""]
+    lines += paragraph(f"Into {loads[fast]} the second output finger must make {own} faster than {first}. Each "
+                       f"entry gives {own} against {first} in ps, and the change against {first}, from {run}.")
+    rows = [[f"{arc_name(arc)} {edge}"]
+            + each(lambda latches, corner: against(latches[drive_compare.LATCH][fast][arc][edge],
+                                                   latches[drive_compare.FIRST_LATCH][fast][arc][edge]))
+            for arc in drive_compare.LATCH_ARCS for edge in drive_compare.EDGES]
+    lines += table((28, 24, 24, 24), ["Arc"] + list(corners), rows)
+    slower = drive_compare.not_faster(corners, fast)
+    lines.append("")
+    if not slower:
+        lines += paragraph(f"{own} is faster than {first} on every arc at every corner.")
+    for corner, arc, edge, second, base in slower:
+        lines += paragraph(f"{own} is not faster than {first} on {arc_name(arc)} {edge} at {corner}. "
+                           f"It takes {second:.1f} ps against {base:.1f} ps, which is {second - base:.1f} ps "
+                           f"({drive_compare.change(second, base):+.1f} %) more.")
+    return lines[:-1]
+
+
+def voter_drive_section(record, record_name):
+    """The section on maj3_2 against the kit voter."""
+    voter, kit = literal(drive_compare.VOTER), "the kit voter"
+    run = f"{literal(record['command'])} on commit {record['commit'][:7]}"
+    corners = record["corners"]
+    loads, small, large, added = drive_loads(record)
+    area = record["areas_um2"]
+    labels = {drive_compare.VOTER: voter, drive_compare.KIT_VOTER: "Kit voter"}
+    pin, side = drive_compare.CHECK_ARC
+
+    def each(make):
+        return [make(figures["voters"], corner) for corner, figures in corners.items()]
+
+    def slowest(voters, cell, load, edges=drive_compare.EDGES):
+        return drive_compare.worst(voters[cell][load]["delay_ps"], edges)
+
+    def edge_entry(voters, cell, load):
+        found = []
+        for edge in drive_compare.EDGES:
+            value, name, _, state = slowest(voters, cell, load, (edge,))
+            found.append(f"{value:.1f} ({name}, ``{state}``)")
+        return " / ".join(found)
+
+    def input_entry(voters, cell, load):
+        _, name, edge, state = slowest(voters, cell, load)
+        return f"{name}, {edge} under ``{state}``"
+
+    lines = ["", "Voter with a two-finger output", "------------------------------", ""]
+    lines += paragraph(f"{voter} is ``maj3_1`` with a two-finger output inverter. We set it against {kit} of one "
+                       "``sg13g2_o21ai_1`` and two ``sg13g2_nand2_1``, wired as in the reference chain of the "
+                       f"demonstration block, into {loads[small]} and {loads[large]} on X. Each input rises and "
+                       "falls once under each level of the other two inputs that X follows, at an input slew of "
+                       f"{record['slew_ns']:g} ns, so each input has four arcs. The area of {kit} is the sum of its "
+                       f"cells' areas in the kit LEF, and that of {voter} is from "
+                       f"{literal(record['lefs'][drive_compare.VOTER]['path'])}. These figures come from {run}, "
+                       f"which wrote {literal(record_name)}.")
+    lines += table((50, 25, 25), ["Cell", "Area (um2)", "Ratio to the kit voter"],
+                   [[voter, f"{area[drive_compare.VOTER]:.2f}",
+                     quotient(area[drive_compare.VOTER], area[drive_compare.KIT_VOTER], "maj3_2 area")],
+                    ["Kit voter", f"{area[drive_compare.KIT_VOTER]:.2f}", "1.00"]])
+
+    # DELAYS
+    lines += [""] + paragraph("For each X edge the next table gives the slowest arc over the three inputs, with its "
+                              "input and side state in parentheses. The slowest input is the one whose arc is the "
+                              "slowest of both edges, and the delay ratio is that of the two slowest arcs. As a "
+                              f"check, the arc of {kit} from {pin} under ``{side}`` is set against the kit Liberty. "
+                              "Under these levels the ``sg13g2_o21ai_1`` output stays high, so the edge passes the "
+                              "first ``sg13g2_nand2_1`` and then the A pin of the vote ``sg13g2_nand2_1``. The "
+                              "Liberty figure is the first NAND delay into that pin's capacitance plus the second's "
+                              "at the first's output slew. The study refuses a run in which the two differ by more "
+                              f"than {drive_compare.LIBERTY_TOLERANCE:.0%}. These delays come from the same run.")
+    rows = []
+    for load in (small, large):
+        rows += [[f"{label} X rise / fall into {loads[load]}, slowest arc (ps)"]
+                 + each(lambda voters, corner: edge_entry(voters, cell, load)) for cell, label in labels.items()]
+        rows += [[f"{label} slowest input into {loads[load]}"]
+                 + each(lambda voters, corner: input_entry(voters, cell, load)) for cell, label in labels.items()]
+        rows.append([f"Delay ratio into {loads[load]}"] + each(lambda voters, corner: quotient(
+            slowest(voters, drive_compare.VOTER, load)[0], slowest(voters, drive_compare.KIT_VOTER, load)[0],
+            f"{corner} voter delay into {loads[load]}")))
+        rows.append([f"Kit voter, {pin} under ``{side}`` into {loads[load]}, rise / fall (ps)"] + each(
+            lambda voters, corner: pair({edge: voters[drive_compare.KIT_VOTER][load]["delay_ps"][pin][edge][side]
+                                         for edge in drive_compare.EDGES}, "rise", "fall", 1)))
+        rows.append([f"Kit Liberty, two NAND stages into {loads[load]} (ps)"]
+                    + [pair(figures["kit_liberty"]["voter"][load], "rise", "fall", 1) for figures in corners.values()])
+    lines += table((31, 23, 23, 23), ["Figure"] + list(corners), rows)
+
+    # ENERGY
+    lines += [""] + paragraph("The energy of an output transition is the supply energy from the start of the "
+                              f"input's ramp to {gate.SETTLE:g} ns after its end, averaged over the six arcs of each "
+                              f"X edge. An X rise into {loads[large]} less one into {loads[small]} must come close "
+                              f"to {added} times VDD squared, and the study refuses a difference that is more than "
+                              f"{drive_compare.ENERGY_TOLERANCE:.0%} away. These figures come from the same run.")
+    rows = [[f"{label} X rise / fall into {loads[load]} (fJ)"]
+            + each(lambda voters, corner: pair(voters[cell][load]["energy_fj"], "rise", "fall", 2))
+            for cell, label in labels.items() for load in (small, large)]
+    rows += [[f"{label} X rise, {loads[large]} less {loads[small]} (fJ)"]
+             + each(lambda voters, corner: f"{drive_compare.added_energy(voters[cell], 'rise'):.2f}")
+             for cell, label in labels.items()]
+    rows.append([f"{added} times VDD squared (fJ)"]
+                + [f"{drive_compare.load_energy(corner, record['loads_pf']):.2f}" for corner in corners])
+    lines += table((31, 23, 23, 23), ["Figure"] + list(corners), rows)
+    return lines
+
+
+def document(rows, kit, record, record_name, command, commit, kit_lef, launch_record, launch_name, chain,
+             drive=None, drive_name=None):
     own_run = f"{literal(command)} on commit {commit[:7]}"
     study_run = f"{literal(record['command'])} on commit {record['commit'][:7]}"
     slew, load = record["slew_ns"], record["load_pf"]
     corners = record["corners"]
     first_corner = next(iter(corners))
     vdd = spice.CORNERS[first_corner][1]
+    records = f"{record_name} and {launch_name}" if drive is None else f"{record_name}, {launch_name} and {drive_name}"
 
-    lines = [f".. Generated by {COMMAND} from lef/, the kit LEF, {record_name} and {launch_name}; do not edit.", "",
+    lines = [f".. Generated by {COMMAND} from lef/, the kit LEF, {records}; do not edit.", "",
              "Comparison with the kit cells", "=============================", ""]
     lines += paragraph("A configuration chain bit built from kit cells is three ``sg13g2_dfrbpq_1`` and a voter "
                        "of one ``sg13g2_o21ai_1`` and two ``sg13g2_nand2_1``. We set ``tplat_1`` against that "
@@ -353,34 +553,43 @@ def document(rows, kit, record, record_name, command, commit, kit_lef, launch_re
                     for cell in ENABLES]
     lines += table((34, 22, 22, 22), ["Figure"] + list(corners), figure_rows)
     lines += launch_section(launch_record, launch_name, chain, own_run)
+    if drive is not None:
+        lines += latch_drive_section(drive, drive_name) + voter_drive_section(drive, drive_name)
     return "\n".join(lines) + "\n"
 
 
 def build(record_path=RECORD, lef_folder=ROOT / "lef", kit_lef=None, root=ROOT, command=COMMAND,
-          launch_path=LAUNCH_RECORD):
-    """The document's text; every input is read and checked before anything is written."""
+          launch_path=LAUNCH_RECORD, drive_path=None):
+    """The document's text; every input is read and checked before anything is written.
+
+    The sections on the two-finger cells are left out when no drive record is given."""
     require_clean(root)
     commit = head_commit(root)
     record = read_record(record_path)
     require_fresh(record, root)
     launch_record = read_launch(launch_path)
     require_fresh(launch_record, root, LAUNCH_INPUTS)
+    drive = None
+    if drive_path is not None:
+        drive = drive_compare.read_record(drive_path)
+        require_fresh(drive, root, DRIVE_INPUTS)
     rows, kit = areas(lef_folder, kit_lef or spice.kit() / KIT_LEF)
     chain = chain_areas(lef_folder)
     return document(rows, kit, record, Path(record_path).as_posix(), command, commit, KIT_LEF, launch_record,
-                    Path(launch_path).as_posix(), chain)
+                    Path(launch_path).as_posix(), chain, drive, drive_path and Path(drive_path).as_posix())
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="Write the comparison with the kit cells.")
     parser.add_argument("--record", default=RECORD, help="JSON record of python -m nipla.study.latch_compare")
     parser.add_argument("--launch", default=LAUNCH_RECORD, help="JSON record of python -m nipla.study.launch")
+    parser.add_argument("--drive", default=DRIVE_RECORD, help="JSON record of python -m nipla.study.drive_compare")
     parser.add_argument("--out", default=OUT)
     given = sys.argv[1:] if argv is None else list(argv)
     arguments = parser.parse_args(given)
     try:
         text = build(arguments.record, command=" ".join([COMMAND, shlex.join(given)]).strip(),
-                     launch_path=arguments.launch)
+                     launch_path=arguments.launch, drive_path=arguments.drive)
     except (StudyError, lef.LefError, spice.SpiceError) as error:
         print(f"comparison: {error}", file=sys.stderr)
         return 1
