@@ -423,7 +423,8 @@ Second review
 A second review read the plan and the specification and filed four cases
 without simulating them. We ran the shortest simulation that shows each case
 where the part exists in some form, on stand-in schematics for cells that are
-not drawn yet (``python3 nipla/study/review2/run.py`` on commit 3e12c15 and
+not drawn yet (``python3 nipla/study/feedback_voter/run.py`` on commit 3e12c15,
+where the folder was still named ``nipla/study/review2``, and
 ``python -m nipla.study.pulse_width`` on commit 061322b). The rule that each case sets is kept
 with the part on the pending list until the part is built.
 
@@ -448,7 +449,7 @@ with the part on the pending list until the part is built.
        voter leaves the bit in all four runs, and the struck copy is
        rewritten. The upset and copy benches must run on ``tplatv_1`` too,
        with a strike on every voter node.
-     - * ``python3 nipla/study/review2/run.py`` (stand-in schematics)
+     - * ``python3 nipla/study/feedback_voter/run.py`` (stand-in schematics)
        * pending: ``tplatv_1`` with per-copy feedback voters, and the upset
          and copy benches on it (no issue yet)
    * - C2
@@ -462,7 +463,7 @@ with the part on the pending list until the part is built.
        pulse width is set from the larger least write pulse of ``tplat_1``
        and ``tplatv_1``, and ``pgen_margin`` and the timing rule run for a
        ``tplatv_1`` chain before ``pl_phgen4_1`` is drawn.
-     - * ``python3 nipla/study/review2/run.py`` and
+     - * ``python3 nipla/study/feedback_voter/run.py`` and
          ``python -m nipla.study.pulse_width`` (schematic estimates)
        * pending: ``pgen_margin`` on a ``tplatv_1`` phase net (no issue yet)
    * - C3

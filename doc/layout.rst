@@ -242,6 +242,33 @@ The drain diffusions of the storage nodes, between each pass gate and its
 keeper gate, are 4.205 um apart from copy to copy (the copy pitch), and
 ``nipla.layout.tplat_1.storage_diffusion`` gives their boxes.
 
+pl_lat_2 and maj3_2
+-------------------
+
+The double-drive cells are ``pl_lat_1`` and ``maj3_1`` with a second finger
+on the output inverter, drawn by the same generator functions
+(``nipla.layout.pl_lat_1.latch`` and ``nipla.layout.maj3_1.voter`` with two
+fingers). Every column left of the output inverter, and so every input pin,
+is the same as in the single-drive cell, which keeps the D and P loads of
+``pl_lat_2`` and the A, B and C loads of ``maj3_2`` at those of ``pl_lat_1``
+and ``maj3_1``.
+
+* The output strap (Q or X) is shared by the two fingers, and a second
+  supply column closes the strip on the right. Each cell grows by one site,
+  to 12 sites (5.76 um) and 10 sites (4.80 um).
+* The two output gates are joined by a poly bar at level M, which passes
+  under the output strap. In ``pl_lat_2`` the bar is the continuation of the
+  one that takes the store node from the forward inverter's gate.
+* The store node of ``pl_lat_2`` and ``vote_b`` of ``maj3_2`` carry twice
+  the output gate, so the light-load delays are a little longer than those of
+  the single-drive cells and the delays above about 12 fF are shorter.
+
+Both cells are drawn with klayout.db for the same reason as the others
+(section Flexcell at the template). The first drawing passed the kit's DRC
+deck, LVS, the LEF check and the abutment check of
+``signoff run build/scratch/new.toml --only drc,lvs,abutment,lef``, a
+scratch configuration of the two cells, on commit 608a297.
+
 Cell sizes
 ----------
 
@@ -277,6 +304,79 @@ given for comparison.
      - 17
      - 8.16
      - 30.84
+
+Pin access
+----------
+
+The supply straps of a cell are drawn as one Metal1 polygon with the rail,
+but only the rail is labelled as pin. The LEF writer (``python -m nipla.lef``)
+puts every Metal1 polygon that holds a rail pin into that rail's PORT, as the
+kit's LEF does for its own cells (``sg13g2_inv_1``, ``sg13g2_dfrbpq_1``), and
+fails on a polygon that holds the pins of two ports. Before this the straps
+went into OBS and touched the rail pins, which slowed OpenROAD's pin access.
+
+We timed the detailed router's pin access alone on the placement of the
+routed demonstration block, once with the LEFs of commit 74e0892
+(``git show 74e0892:lef/CELL.lef``) and once with those of the commit that
+follows (commit ...). ``flow/scripts/pin_access.tcl`` reads the platform's
+technology and cell LEFs from OpenROAD-flow-scripts, our four LEFs and the DEF
+into a fresh database and runs ``pin_access`` on one thread over Metal2 to
+Metal5. The kit's own technology LEF cannot be used, because the DEF names
+the platform's via rules ``viagen56`` and ``viagen67``. OpenROAD reports only
+the time of the whole run, so the script deletes the instances of masters
+that ``NIPLA_PA_MASTERS`` does not match, and a master's time is that of a run
+over its instances alone. The runs after the change were made with:
+
+.. code-block:: sh
+
+   K=$FLOW_HOME/platforms/ihp-sg13g2/lef
+   NIPLA_PA_LEFS="$K/sg13g2_tech.lef $K/sg13g2_stdcell.lef lef/pl_lat_1.lef lef/pl_pgen_1.lef lef/maj3_1.lef lef/tplat_1.lef" \
+   NIPLA_PA_DEF=build/block/nipla_demo/6_final.def NIPLA_PA_MASTERS=tplat_1 \
+   openroad -no_init -no_splash -threads 1 -exit flow/scripts/pin_access.tcl
+
+``NIPLA_PA_MASTERS`` was each master in turn, ``sg13g2_*`` for the kit cells,
+and empty for the whole block. The before and after runs of a selection
+followed each other, and the times varied by up to 40% from round to round
+on the same LEFs, so the table gives the median and the range of five
+rounds (two for ``pl_lat_1`` and ``maj3_1``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 32 32
+
+   * - Masters
+     - Instances
+     - Before (s)
+     - After (s)
+   * - ``tplat_1``
+     - 42
+     - 30.3 (25.4 to 31.2)
+     - 19.7 (15.2 to 22.7)
+   * - ``pl_pgen_1``
+     - 4
+     - 40.1 (26.5 to 43.5)
+     - 17.5 (10.6 to 19.0)
+   * - ``pl_lat_1``
+     - 1
+     - 0.2 (0.2 to 0.3)
+     - 0.2 (0.2 to 0.3)
+   * - ``maj3_1``
+     - 1
+     - 0.8 (0.6 to 0.9)
+     - 0.7 (0.4 to 0.9)
+   * - ``sg13g2_*`` (kit)
+     - 959
+     - 14.2 (9.6 to 15.3)
+     - 13.8 (9.2 to 15.4)
+   * - whole block
+     - 1007
+     - 89.6 (62.5 to 93.7)
+     - 57.0 (41.4 to 61.6)
+
+Both LEF sets give the same counts of access points on the whole block (859
+generated, 58 planar and 461 via access points valid, on 898 pins), so the
+change is in the time only. ``tplat_1`` and ``pl_pgen_1`` still take far
+longer than kit cells of their size.
 
 Flexcell at the template
 ------------------------

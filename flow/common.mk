@@ -36,8 +36,9 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 
 # ROUTING
-# Pin access on tplat_1 and pl_pgen_1 takes tens of seconds. The access points
-# that global routing found are kept in the database, so detailed routing reuses them.
+# Pin access on the tplat_1 and pl_pgen_1 masters still takes 15 to 20 s each (layout notes,
+# section Pin access). The access points that global routing found are kept in the database,
+# so detailed routing reuses them.
 export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
 
 # FILL

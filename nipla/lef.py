@@ -104,6 +104,24 @@ def _rail_band(pins, width, centre):
     return bottom, top
 
 
+def _joined_rails(cell, drawn, pins):
+    """Drawn metal that is one polygon with a rail pin, by rail and metal.
+
+    These straps go into the rail PORT, as in the kit LEF, because OBS shapes that touch a pin
+    slow the router's pin access. A polygon that holds the pins of two ports is a short."""
+    rails = {}
+    for metal in METALS:
+        for polygon in drawn[metal].each():
+            piece = db.Region(polygon)
+            names = sorted(name for name, metals in pins.items()
+                           if metal in metals and not (metals[metal] & piece).is_empty())
+            if len(names) > 1:
+                raise LefError(f"{cell}: {metal} at {_at(polygon)} joins {' and '.join(names)}")
+            if names and names[0] in RAILS:
+                rails.setdefault(names[0], {}).setdefault(metal, db.Region()).insert(polygon)
+    return rails
+
+
 def read_layout(gds, cell, ports):
     """Width, pin rectangles by port and metal, and obstructions by metal of cell, all in nm."""
     path = Path(gds)
@@ -170,11 +188,14 @@ def read_layout(gds, cell, ports):
                 raise LefError(f"{cell}: {metal}.pin at {_at(polygon)} joins {' and '.join(sorted(names))}")
             pins[names.pop()].setdefault(metal, db.Region()).insert(polygon)
 
+    # Metal joined to pins
+    rails = _joined_rails(cell, drawn, pins)
+
     # Ports inside the cell
     for name, metals in pins.items():
         if not metals:
             raise LefError(f"{cell}: port {name} of PININFO has no pin")
-        for metal, area in metals.items():
+        for metal, area in {**metals, **rails.get(name, {})}.items():
             bounds = area.bbox()
             if bounds.left < 0 or bounds.right > width:
                 raise LefError(f"{cell}: pin {name} on {metal} reaches past the cell sides")
@@ -191,8 +212,15 @@ def read_layout(gds, cell, ports):
             raise LefError(f"{cell}: {rail} rail spans y = {_um(bottom)} to {_um(top)},"
                            f" not {RAIL_WIDTH} um centred on {centre}")
 
+    # Rail straps into the rail pins
+    for rail, metals in rails.items():
+        pins[rail].update(metals)
+
     # Rectangles
     obstructions = {metal: drawn[metal] - shapes[metal] for metal in METALS}
+    for metals in rails.values():
+        for metal, area in metals.items():
+            obstructions[metal] -= area
     return {
         "width": width,
         "pins": {name: {metal: _rectangles(metals[metal], f"{cell}: pin {name}")

@@ -1,3 +1,8 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
@@ -5,6 +10,8 @@ from nipla import lef
 from nipla.lef import LefError, lef_text, main, read_layout, read_pininfo, write_lef
 from nipla.template import LAYERS
 
+ROOT = Path(__file__).resolve().parents[1]
+PIN_ACCESS = ROOT / "flow/scripts/pin_access.tcl"
 CELL = "pl_test_1"
 PININFO = "A:I P:I Y:O VDD:B VSS:B"
 A = (0.2, 1.4, 0.5, 1.9)
@@ -97,6 +104,31 @@ def test_output_is_identical_on_every_run(tmp_path):
     assert first == (tmp_path / "second" / f"{CELL}.lef").read_bytes()
 
 
+# RAIL STRAPS
+
+def test_strap_joined_to_a_rail_is_in_the_rail_pin(tmp_path):
+    straps = [("Metal1", (0.33, 0.22, 0.59, 1.2)), ("Metal1", (1.2, 2.2, 1.36, 4.0))]
+    gds, cdl = build(tmp_path, changed(straps=straps))
+    shapes = read_layout(gds, CELL, read_pininfo(cdl, CELL))
+    assert shapes["pins"]["VSS"] == {"Metal1": [(0, -220, 1440, 220), (330, 220, 590, 1200)]}
+    assert shapes["pins"]["VDD"] == {"Metal1": [(0, 3560, 1440, 4000), (1200, 2200, 1360, 3560)]}
+    assert shapes["obstructions"] == {"Metal1": [(550, 2200, 800, 2600)]}
+
+    text = lef_text(CELL, gds, cdl)
+    assert "RECT 0 -0.22 1.44 0.22 ;\n        RECT 0.33 0.22 0.59 1.2 ;\n    END\n  END VSS" in text
+    assert "OBS\n    LAYER Metal1 ;\n      RECT 0.55 2.2 0.8 2.6 ;\n  END" in text
+
+
+def test_metal_a_nanometre_from_a_rail_is_an_obstruction(tmp_path):
+    straps = [("Metal1", (0.33, 0.221, 0.59, 1.2)), ("Metal1", (1.2, 2.2, 1.36, 3.559))]
+    gds, cdl = build(tmp_path, changed(straps=straps))
+    shapes = read_layout(gds, CELL, read_pininfo(cdl, CELL))
+    assert shapes["pins"]["VSS"] == {"Metal1": [(0, -220, 1440, 220)]}
+    assert shapes["pins"]["VDD"] == {"Metal1": [(0, 3560, 1440, 4000)]}
+    assert shapes["obstructions"] == {"Metal1": [(330, 221, 590, 1200), (550, 2200, 800, 2600),
+                                                 (1200, 2200, 1360, 3559)]}
+
+
 # FAULTS
 
 def changed(**groups):
@@ -126,6 +158,14 @@ FAULTS = [
     pytest.param(changed(Y=pin("Metal1", "Z", (0.9, 0.6, 1.1, 3.2))), PININFO, "Z .* not in PININFO",
                  id="label not in PININFO"),
     pytest.param(valid(), PININFO + " B:I", "port B of PININFO has no pin", id="port without pin"),
+    pytest.param(changed(short=[("Metal1", (1.2, 0.0, 1.36, 3.78))]), PININFO,
+                 r"Metal1 at \(0, -0.22\) joins VDD and VSS", id="rails shorted"),
+    pytest.param(changed(short=[("Metal1", (0.95, 0.1, 1.05, 0.6))]), PININFO, "joins VSS and Y",
+                 id="rail shorted to a signal"),
+    pytest.param(changed(short=[("Metal1", (0.45, 1.5, 0.95, 1.6))]), PININFO, "joins A and Y",
+                 id="signals shorted"),
+    pytest.param(changed(straps=[("Metal1", (-0.001, 0.22, 0.2, 1.0))]), PININFO,
+                 "pin VSS on Metal1 reaches past the cell sides", id="strap past the cell side"),
     pytest.param(valid(), None, "no PININFO", id="no PININFO"),
 ]
 
@@ -240,3 +280,112 @@ def test_written_lef_reads_back(tmp_path):
     path = tmp_path / "first_1.lef"
     path.write_text("MACRO first_1\n  SIZE 5.28 BY 3.78 ;\nEND first_1\n")
     assert lef.area(path) == pytest.approx(19.9584)
+
+
+# PIN ACCESS TIME
+
+TRACKS = "".join(f"TRACKS {axis} 0 DO {count} STEP {step} LAYER Metal{layer} ;\n"
+                 for layer in range(1, 6) for axis, count, step in (("X", 24, 480), ("Y", 18, 420)))
+
+SMALL_DEF = f"""VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN small ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 11520 7560 ) ;
+ROW ROW_0 CoreSite 0 0 N DO 24 BY 1 STEP 480 0 ;
+ROW ROW_1 CoreSite 0 3780 FS DO 24 BY 1 STEP 480 0 ;
+{TRACKS}COMPONENTS 3 ;
+- first sg13g2_inv_1 + PLACED ( 960 0 ) N ;
+- second sg13g2_inv_1 + PLACED ( 3840 0 ) N ;
+- latch pl_lat_1 + PLACED ( 960 3780 ) FS ;
+END COMPONENTS
+NETS 2 ;
+- middle ( first Y ) ( second A ) ;
+- data ( second Y ) ( latch D ) ;
+END NETS
+END DESIGN
+"""
+
+# Pin A is walled in on Metal1 and covered on Metal2.
+BLOCKED_LEF = """VERSION 5.7 ;
+MACRO blocked_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 1.44 BY 3.78 ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.62 1.79 0.82 1.99 ;
+    END
+  END A
+  OBS
+    LAYER Metal1 ;
+      RECT 0 0.6 1.44 1.6 ;
+      RECT 0 2.2 1.44 3.2 ;
+      RECT 0 1.6 0.4 2.2 ;
+      RECT 1.04 1.6 1.44 2.2 ;
+    LAYER Metal2 ;
+      RECT 0 0 1.44 3.78 ;
+  END
+END blocked_1
+END LIBRARY
+"""
+
+
+def pin_access(tmp_path, masters="", definition=SMALL_DEF, lefs=None):
+    """Return code and output of pin_access.tcl on a small placed design."""
+    platform = Path(os.environ.get("FLOW_HOME", "/nonexistent"), "platforms/ihp-sg13g2/lef")
+    if lefs is None:
+        lefs = [platform / "sg13g2_tech.lef", platform / "sg13g2_stdcell.lef", ROOT / "lef/pl_lat_1.lef"]
+    if definition is not None:
+        (tmp_path / "small.def").write_text(definition)
+    environment = dict(os.environ, NIPLA_PA_LEFS=" ".join(str(path) for path in lefs),
+                       NIPLA_PA_DEF=str(tmp_path / "small.def"), NIPLA_PA_MASTERS=masters)
+    done = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(PIN_ACCESS)],
+                          env=environment, capture_output=True, text=True, timeout=120)
+    return done.returncode, done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("masters, label, count", [
+    ("", "*", 3),
+    ("sg13g2_inv_1", "sg13g2_inv_1", 2),
+    ("pl_lat_1", "pl_lat_1", 1),
+    ("pl_lat_1 sg13g2_*", "pl_lat_1 sg13g2_*", 3),
+])
+def test_pin_access_times_the_chosen_masters(tmp_path, masters, label, count):
+    code, output = pin_access(tmp_path, masters)
+    assert code == 0, output
+    assert re.search(rf"^pin access: {re.escape(label)}, {count} instances, \d+\.\d s$", output, re.MULTILINE)
+
+
+def test_pin_access_without_an_instance_fails(tmp_path):
+    code, output = pin_access(tmp_path, "tplat_1")
+    assert code != 0 and "no instance of tplat_1" in output
+
+
+def test_pin_access_without_access_point_fails(tmp_path):
+    (tmp_path / "blocked_1.lef").write_text(BLOCKED_LEF)
+    platform = Path(os.environ.get("FLOW_HOME", "/nonexistent"), "platforms/ihp-sg13g2/lef")
+    lefs = [platform / "sg13g2_tech.lef", platform / "sg13g2_stdcell.lef", tmp_path / "blocked_1.lef"]
+    definition = SMALL_DEF.replace("latch pl_lat_1", "latch blocked_1").replace("( latch D )", "( latch A )")
+    code, output = pin_access(tmp_path, definition=definition, lefs=lefs)
+    assert code != 0 and "No access point for latch/A" in output
+    assert "pin access: " not in output
+
+
+def test_pin_access_missing_or_garbled_inputs_fail(tmp_path):
+    code, output = pin_access(tmp_path, lefs=[])
+    assert code != 0 and "NIPLA_PA_LEFS is not set" in output
+
+    code, output = pin_access(tmp_path, lefs=[tmp_path / "missing.lef"])
+    assert code != 0 and "does not exist" in output
+
+    (tmp_path / "empty").mkdir()
+    code, output = pin_access(tmp_path / "empty", definition=None)
+    assert code != 0 and "DEF" in output and "does not exist" in output
+
+    code, output = pin_access(tmp_path, definition=SMALL_DEF.replace("END COMPONENTS\n", ""))
+    assert code != 0 and "DEF parser" in output and "pin access: " not in output

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-RUNS = Path("build/study/review2").resolve()
+RUNS = Path("build/study/feedback_voter").resolve()
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
 PDK = "ihp-sg13g2"
 SPICEINIT = Path(PDK_ROOT, PDK, "libs.tech/ngspice/.spiceinit")

@@ -1,9 +1,11 @@
-# Second review: voter feedback in tplatv_1
+# Voter feedback in tplatv_1: strikes and write pulse
 
-We ran two cases of the second review on stand-in schematics, since `tplatv_1`
-is not built yet. All numbers below come from `python3 nipla/study/review2/run.py`
-run from the repository root on commit 3e12c15. It writes one run folder per ngspice process under
-`build/study/review2` and stops with an error on a failed simulation or a missing measure.
+We ran two cases of the second design review (Design review, section Second
+review) on stand-in schematics, since `tplatv_1` is not built yet. All numbers
+below come from `python3 nipla/study/feedback_voter/run.py` run from the
+repository root on commit 3e12c15, where the folder was still named
+`nipla/study/review2`. It writes one run folder per ngspice process under
+`build/study/feedback_voter` and stops with an error on a failed simulation or a missing measure.
 
 ## Stand-in cells
 
