@@ -318,7 +318,7 @@ went into OBS and touched the rail pins, which slowed OpenROAD's pin access.
 We timed the detailed router's pin access alone on the placement of the
 routed demonstration block, once with the LEFs of commit 74e0892
 (``git show 74e0892:lef/CELL.lef``) and once with those of the commit that
-follows (commit ...). ``flow/scripts/pin_access.tcl`` reads the platform's
+follows (97b8172). ``flow/scripts/pin_access.tcl`` reads the platform's
 technology and cell LEFs from OpenROAD-flow-scripts, our four LEFs and the DEF
 into a fresh database and runs ``pin_access`` on one thread over Metal2 to
 Metal5. The kit's own technology LEF cannot be used, because the DEF names
