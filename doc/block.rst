@@ -6,7 +6,8 @@ We route two blocks with OpenROAD-flow-scripts on the ihp-sg13g2 platform.
 its own with ``row = false``, so the flow also writes its abstract LEF.
 ``nipla_demo`` holds the same chain under the compiler's instance names, the
 32-bit reference chain of kit cells on its own clock port CLKR, and one spare
-``pl_lat_1`` and ``maj3_1``, so that every row cell is routed.
+each of ``pl_lat_1``, ``maj3_1``, ``pl_lat_2`` and ``maj3_2``, so that every
+row cell is routed.
 
 Both take the compiler's netlist (``python -m nipla.chain`` and
 ``python -m nipla.chain.demo``) as the synthesis result, so Yosys never sees
@@ -147,7 +148,10 @@ its flow time above) the worst slacks are 0.749 ns setup (``bit10/D``) and
 of 5 input ports without an input delay, 2 output ports without an output
 delay, 1 unclocked latch pin and 3 unconstrained endpoints. All of them are
 the ports of the spare ``pl_lat_1`` and ``maj3_1``, which the demonstration
-SDC sets as false paths only.
+SDC sets as false paths only. With the spare ``pl_lat_2`` and ``maj3_2``
+added (``make block`` on commit 3d621fe on eight cores) the counts are 10
+input ports, 4 output ports, 2 unclocked latch pins and 6 unconstrained
+endpoints, again the spares' ports and no other.
 
 Sign-off of tmr_chain32 as a cell
 ---------------------------------

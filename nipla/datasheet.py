@@ -380,7 +380,8 @@ def read_pulse_record(path, corners):
         line = record["corners"][corner]["line"]
         if line["runt"]:
             raise DatasheetError(f"{path}: the far pulse at {corner} is a runt and has no width")
-        widths[corner] = line["width_ps"]
+        writes = record["corners"][corner]["least_write_ps"][pulse_budget.LATCH]
+        widths[corner] = (line["width_ps"], max(writes.values()))
     return record, widths
 
 
@@ -623,9 +624,14 @@ def pulse_section(record, widths):
         heading("Pulse width at the far latch"),
         paragraph(
             "The generator drives the phase line model of the pulse width note (section Phase line model),",
-            "and the width of the pulse at 50 % of VDD is read at the P pin of the far latch. The widths",
-            f"come from {source(record)}."),
-        corner_table(corners, [("Width at the far latch (ps)", *[whole(widths[corner]) for corner in corners])]),
+            "and the width of the pulse at 50 % of VDD is read at the P pin of the far latch. The least",
+            f"write pulse is the narrowest pulse of the same shape that writes all three copies of ``{pulse_budget.LATCH}``",
+            "at that latch, the larger of its two levels. It is shorter than the least pulse width of the",
+            f"``{pulse_budget.LATCH}`` page, which is taken with 150 ps edges. The figures come from {source(record)}."),
+        corner_table(corners, [
+            ("Width at the far latch (ps)", *[whole(widths[corner][0]) for corner in corners]),
+            (f"Least write pulse of ``{pulse_budget.LATCH}`` (ps)", *[whole(widths[corner][1]) for corner in corners]),
+            ("Margin (ps)", *[whole(widths[corner][0] - widths[corner][1]) for corner in corners])]),
     ]
 
 

@@ -209,7 +209,7 @@ def record(drop=None, **changes):
     return found
 
 
-def pulse_record(runt=None, **changes):
+def pulse_record(runt=None, writes=(90.0, 95.0), **changes):
     pair = {"rise": 1.0, "fall": 2.0}
     corners = {}
     for corner, width in PULSE_WIDTHS.items():
@@ -219,7 +219,7 @@ def pulse_record(runt=None, **changes):
             line = {"runt": True, "peak_share": 0.7, "second_share": 0.0}
         corners[corner] = {
             "line": line, "seconds": 1.0,
-            "least_write_ps": {cell: {"0": 90.0, "1": 95.0} for cell in (pulse_budget.LATCH, pulse_budget.SINGLE)},
+            "least_write_ps": {cell: {"0": writes[0], "1": writes[1]} for cell in (pulse_budget.LATCH, pulse_budget.SINGLE)},
             "clock_to_q_ps": pair, "q_slew_ps": pair, "hold_ps": pair,
             "budget": {"slot_ps": 500.0, "t_cq_ps": 1.0, "t_cq_min_ps": 1.0, "t_hold_ps": 1.0, "loop_ps": 1.0,
                        "window_ps": {"low": 1.0, "paper": 1.0, "exact": 1.0},
@@ -325,6 +325,14 @@ def test_generator_page(views):
     assert row("Width at the far latch (ps)", "173", "273", "115") in text
     assert "``python -m nipla.study.pulse_budget --jobs 4`` on commit 0123456." in flat(text)
     assert "Setup" not in text
+
+
+@pytest.mark.parametrize("writes", [(90.0, 95.0), (95.0, 90.0)])
+def test_generator_margin_takes_the_larger_write(views, writes):
+    (views / "pulse_budget.json").write_text(json.dumps(pulse_record(writes=writes)))
+    text = build(views, "pl_pgen_1")
+    assert row("Least write pulse of ``tplat_1`` (ps)", "95", "95", "95") in text
+    assert row("Margin (ps)", "78", "178", "20") in text
 
 
 def test_tmr_page(views):

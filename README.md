@@ -9,9 +9,11 @@ NIPLA (Non-overlapping Interleaved Pulsed-Latch Array) is a library of triple-re
 | `pl_lat_1` | pulsed latch, transparent while P is high | drawn, LVS and DRC clean, Liberty at three corners |
 | `pl_pgen_1` | one pulse on P for each rising edge of CLK, drives a 150 fF phase line; a replica of one latch copy's write ends the pulse | drawn, LVS and DRC clean, Liberty at three corners, pulse bench |
 | `maj3_1` | majority voter, X = AB + BC + CA | drawn, LVS and DRC clean, Liberty at three corners |
-| `tplat_1` | three pulsed-latch copies and a voter, one chain bit | drawn, LVS and DRC clean, Liberty at three corners with setup, hold and pulse width judged at all three copies, upset and copy benches, datasheet |
+| `tplat_1` | three pulsed-latch copies and a voter, one chain bit | drawn, LVS and DRC clean, Liberty at three corners with setup, hold and pulse width judged at all three copies, upset and copy benches |
+| `pl_lat_2` | `pl_lat_1` with a two-finger output inverter, same D and P loads | drawn, LVS and DRC clean, Liberty at three corners |
+| `maj3_2` | `maj3_1` with a two-finger output inverter, same input loads | drawn, LVS and DRC clean, Liberty at three corners |
 
-The other cells of the library are listed in `signoff/pending` until they are drawn.
+Every drawn cell has a datasheet page in `doc/datasheets/`, made by `make datasheet` from the Liberty, LEF, GDS and study records. The other cells of the library are listed in `signoff/pending` until they are drawn.
 
 The 32-bit chain `tmr_chain32` (k = 4, N = 3, 500 MHz) is compiled by `python -m nipla.chain` and routed with ORFS. Its extracted netlist is judged by three benches: `chain` (PRBS-15 at exactly 32 cycles' latency, then every stored bit), `rule` (the reference paper's timing rule on measured pulses and delays, with `nipla/timing_rule.py`) and `pgen` (the pulse margin of one generator and its phase line, also under mismatch). The chain note and the study note give their figures.
 
