@@ -273,7 +273,7 @@ Cell sizes
 ----------
 
 The areas are the figure ``CELL.area_um2`` of
-``signoff run signoff/nipla.toml --only lvs`` on commit 061322b (``maj3_1`` and ``tplat_1`` on commit b968aab, ``pl_pgen_1`` on commit ded38b0). The kit's ``sg13g2_dlhq_1`` is
+``signoff run signoff/nipla.toml --only lvs`` on commit 061322b (``maj3_1`` and ``tplat_1`` on commit b968aab, ``pl_pgen_1`` on commit ded38b0, ``pl_lat_2`` and ``maj3_2`` from ``signoff run signoff/nipla.toml`` on commit ef2fa5b). The kit's ``sg13g2_dlhq_1`` is
 given for comparison.
 
 .. list-table::
@@ -300,6 +300,14 @@ given for comparison.
      - 35
      - 16.80
      - 63.504
+   * - ``pl_lat_2``
+     - 12
+     - 5.76
+     - 21.773
+   * - ``maj3_2``
+     - 10
+     - 4.80
+     - 18.144
    * - ``sg13g2_dlhq_1`` (kit)
      - 17
      - 8.16
