@@ -37,11 +37,13 @@ run with a 10 ps cap.
      - 0.01, 0.05, 0.15, 0.4, 1.0 ns
    * - Load, ``pl_lat_1``, ``tplat_1`` and ``maj3_1``
      - 1, 4, 12, 30, 60 fF (``max_capacitance`` 60 fF)
+   * - Load, ``pl_lat_2`` and ``maj3_2``
+     - 1, 4, 12, 30, 60, 120 fF (``max_capacitance`` 120 fF)
    * - CLK slew, ``pl_pgen_1``
      - 0.01, 0.05, 0.1, 0.2, 0.4 ns (``max_transition`` 0.4 ns)
    * - Load, ``pl_pgen_1``
      - 5, 20, 60, 120, 200 fF (``max_capacitance`` 200 fF)
-   * - Slews of D and P, constraints of ``pl_lat_1`` and ``tplat_1``
+   * - Slews of D and P, constraints of ``pl_lat_1``, ``pl_lat_2`` and ``tplat_1``
      - 0.01, 0.15, 1.0 ns (3x3)
 
 pl_lat_1
@@ -128,6 +130,17 @@ We take the pin capacitance as the largest charge over the swing among the
 four side states, at 0.15 ns and the least load. Leakage is the supply current
 at the operating point of all eight input states. A delay run that leaves X
 more than 10 % of VDD off the rail that the function gives fails.
+
+pl_lat_2 and maj3_2
+-------------------
+
+The double-drive cells go through the runs of ``pl_lat_1`` and ``maj3_1``,
+with one more load of 120 fF in every delay and energy table and a
+``max_capacitance`` of 120 fF, twice that of the unit cells, as the kit
+doubles it from ``sg13g2_buf_1`` to ``sg13g2_buf_2``. The other five loads are
+those of the unit cells, so the tables of the two drives can be read at the
+same points. The constraint searches of ``pl_lat_2`` judge its single storage
+node as those of ``pl_lat_1`` do.
 
 tplat_1
 -------

@@ -499,3 +499,11 @@ def test_ramp_has_the_slew_it_is_given(tmp_path):
 
 def test_pulse_limits_are_enforced():
     assert pgen.RUNT > 0.5 > pgen.SECOND
+
+
+def test_double_drive_loads_go_on_to_twice_the_largest():
+    single, double = latch.loads_of("pl_lat_1"), latch.loads_of("pl_lat_2")
+    assert double[:len(single)] == single
+    assert max(double) == pytest.approx(2 * max(single))
+    assert latch.loads_of("maj3_2") == double
+    assert latch.loads_of("maj3_1") == single

@@ -4,7 +4,7 @@ import re
 from nipla import spice
 from nipla.char import measure
 from nipla.char.bench import RAMP, Deck, Ramp, netlist
-from nipla.char.latch import LOADS, SLEWS, ports, pin_charge, supply_energy
+from nipla.char.latch import SLEWS, loads_of, ports, pin_charge, supply_energy
 
 SETTLE = 1.5             # after a ramp, for the output and the supply current to settle
 CAP_SLEW = 2             # slew index whose run gives the pin capacitance
@@ -91,7 +91,7 @@ def delay_run(cell, corner, folder, path, slew):
     plan = []
     for pin in inputs:
         follow, stay = side_states(function, inputs, pin)
-        for kind, states, loads in (("follow", follow, LOADS), ("stay", stay, LOADS[:1])):
+        for kind, states, loads in (("follow", follow, loads_of(cell)), ("stay", stay, loads_of(cell)[:1])):
             for side in states:
                 for load in loads:
                     sources = {name: Ramp(vdd, level) for name, level in side.items()}
@@ -171,6 +171,7 @@ def characterise(cell, corner, root, area, extracted=None):
         raise GateError(f"no gate description of {cell}")
     path = netlist(cell, extracted) if extracted else netlist(cell)
     inputs, output, function = GATES[cell]
+    loads = loads_of(cell)
     process, vdd, temp = spice.CORNERS[corner]
     leakage = leakage_run(cell, corner, root / "leakage", path)
     mean_leakage = sum(state["value"] for state in leakage) / len(leakage)
@@ -184,12 +185,12 @@ def characterise(cell, corner, root, area, extracted=None):
         rows = []
         for run in figures:
             entries = {entry["load"]: entry[key] for entry in run if entry["pin"] == pin and entry["side"] == side}
-            rows.append([entries[load] for load in LOADS])
+            rows.append([entries[load] for load in loads])
         return rows
 
     def row(pin, side, key):
         return [next(entry[key] for entry in run if entry["pin"] == pin and entry["side"] == side
-                     and entry["load"] == LOADS[0]) for run in figures]
+                     and entry["load"] == loads[0]) for run in figures]
 
     record = {
         "cell": cell, "corner": corner, "process": process, "vdd": vdd, "temp": temp, "area": area,
@@ -202,7 +203,7 @@ def characterise(cell, corner, root, area, extracted=None):
     }
     for pin in inputs:
         follow, stay = side_states(function, inputs, pin)
-        charges = [entry for entry in figures[CAP_SLEW] if entry["pin"] == pin and entry["load"] == LOADS[0]]
+        charges = [entry for entry in figures[CAP_SLEW] if entry["pin"] == pin and entry["load"] == loads[0]]
         record["pins"].append({
             "name": pin, "direction": "input",
             "rise_capacitance": capacitance([entry["rise_charge"] for entry in charges], vdd),
@@ -210,20 +211,20 @@ def characterise(cell, corner, root, area, extracted=None):
         })
 
         arc = {"pin": output, "related_pin": pin, "timing_type": "combinational", "timing_sense": "positive_unate",
-               "slews": list(SLEWS), "loads": list(LOADS)}
+               "slews": list(SLEWS), "loads": list(loads)}
         for edge, delay_key, slew_key in (("rise", "cell_rise", "rise_transition"),
                                           ("fall", "cell_fall", "fall_transition")):
             delays = [table(pin, side, f"{edge}_delay") for side in follow]
             slews = [table(pin, side, f"{edge}_slew") for side in follow]
             picked = [[slowest([(delay[i][j], slew[i][j]) for delay, slew in zip(delays, slews)])
-                       for j in range(len(LOADS))] for i in range(len(SLEWS))]
+                       for j in range(len(loads))] for i in range(len(SLEWS))]
             arc[delay_key] = [[pair[0] for pair in line] for line in picked]
             arc[slew_key] = [[pair[1] for pair in line] for line in picked]
         record["timing"].append(arc)
 
         for side in follow:
             record["internal_power"].append({
-                "pin": output, "related_pin": pin, "when": when(side), "slews": list(SLEWS), "loads": list(LOADS),
+                "pin": output, "related_pin": pin, "when": when(side), "slews": list(SLEWS), "loads": list(loads),
                 "rise_power": table(pin, side, "rise_energy"), "fall_power": table(pin, side, "fall_energy"),
             })
         for side in stay:
@@ -232,5 +233,5 @@ def characterise(cell, corner, root, area, extracted=None):
                 "rise_power": row(pin, side, "rise_energy"), "fall_power": row(pin, side, "fall_energy"),
             })
     record["pins"].append({"name": output, "direction": "output", "function": function,
-                           "max_capacitance": max(LOADS)})
+                           "max_capacitance": max(loads)})
     return record

@@ -10,6 +10,7 @@ from nipla.char.search import STOP_NS, grid_search
 # TABLE INDICES (ns, pF)
 SLEWS = (0.01, 0.05, 0.15, 0.4, 1.0)
 LOADS = (0.001, 0.004, 0.012, 0.03, 0.06)
+DOUBLE_DRIVE = ("pl_lat_2", "maj3_2")  # their index goes on to 120 fF, as the kit doubles max_capacitance
 CONSTRAINT_SLEWS = (0.01, 0.15, 1.0)
 
 # TIMELINE (ns)
@@ -89,7 +90,7 @@ def write_run(cell, corner, folder, path, slew):
     vdd = spice.CORNERS[corner][1]
     ramp = slew * RAMP
     deck = Deck(cell, corner, ports(path, cell), f"{cell} delays, slews and energy at {slew} ns")
-    indices = [deck.instance(write_sources(vdd, ramp), {"Q": load}) for load in LOADS]
+    indices = [deck.instance(write_sources(vdd, ramp), {"Q": load}) for load in loads_of(cell)]
     at, window = write_events(ramp)
     return deck.run(at["stop"], folder, path), indices, at, window
 
@@ -124,6 +125,10 @@ def supply_energy(probe, index, vdd, start, end):
     return vdd * measure.integral(probe.time, probe.supply(index), start, end) * 1e3
 
 
+def loads_of(cell):
+    return LOADS + (0.12,) if cell in DOUBLE_DRIVE else LOADS
+
+
 def pin_charge(probe, port, index, start, end):
     """Charge into an input over a window, in pC, positive into the pin."""
     return -measure.integral(probe.time, probe.current(f"v{port.lower()}{index}"), start, end) * 1e3
@@ -135,18 +140,18 @@ ARCS = {  # (related pin, Q edge): (event, edge of the related pin)
 }
 
 
-def write_tables(runs, vdd, leakage_pw):
+def write_tables(runs, vdd, leakage_pw, loads=LOADS):
     """Delay, slew and energy tables from one write run per slew."""
     tables = {}
     for i, (probe, indices, at, window) in enumerate(runs):
         leak = leakage_pw * window * 1e-9
         for (related, edge), (event, source_edge) in ARCS.items():
-            for j, load in enumerate(LOADS):
+            for j, load in enumerate(loads):
                 start = at[event]
                 found = event_figures(probe, indices[j], vdd, load, related, start, start + window, source_edge, edge)
                 found["energy"] -= leak
                 for key, value in found.items():
-                    tables.setdefault((related, edge, key), [[None] * len(LOADS) for _ in SLEWS])[i][j] = value
+                    tables.setdefault((related, edge, key), [[None] * len(loads) for _ in SLEWS])[i][j] = value
     return tables
 
 
@@ -398,7 +403,8 @@ def characterise(cell, corner, root, area, extracted=None):
     leakage = leakage_run(cell, corner, root / "leakage", path)
     mean_leakage = sum(state["value"] for state in leakage) / len(leakage)
     runs = [write_run(cell, corner, root / f"write{i}", path, slew) for i, slew in enumerate(SLEWS)]
-    tables = write_tables(runs, vdd, mean_leakage)
+    loads = loads_of(cell)
+    tables = write_tables(runs, vdd, mean_leakage, loads)
     passive, capacitance = idle_tables(idle_run(cell, corner, root / "idle", path), vdd, mean_leakage)
     found, rounds = constraints(cell, corner, root / "constraints", path)
     size = range(len(CONSTRAINT_SLEWS))
@@ -414,7 +420,7 @@ def characterise(cell, corner, root, area, extracted=None):
              "rise_capacitance": capacitance["D"][0], "fall_capacitance": capacitance["D"][1]},
             {"name": "P", "direction": "input", "clock": True,
              "rise_capacitance": capacitance["P"][0], "fall_capacitance": capacitance["P"][1]},
-            {"name": "Q", "direction": "output", "function": "IQ", "max_capacitance": max(LOADS)},
+            {"name": "Q", "direction": "output", "function": "IQ", "max_capacitance": max(loads)},
         ],
         "timing": [],
         "constraints": [],
@@ -426,12 +432,12 @@ def characterise(cell, corner, root, area, extracted=None):
     for related, timing_type, sense in (("P", "rising_edge", "non_unate"), ("D", "combinational", "positive_unate")):
         record["timing"].append({
             "pin": "Q", "related_pin": related, "timing_type": timing_type, "timing_sense": sense,
-            "slews": list(SLEWS), "loads": list(LOADS),
+            "slews": list(SLEWS), "loads": list(loads),
             "cell_rise": tables[related, "rise", "delay"], "rise_transition": tables[related, "rise", "slew"],
             "cell_fall": tables[related, "fall", "delay"], "fall_transition": tables[related, "fall", "slew"],
         })
         record["internal_power"].append({
-            "pin": "Q", "related_pin": related, "slews": list(SLEWS), "loads": list(LOADS),
+            "pin": "Q", "related_pin": related, "slews": list(SLEWS), "loads": list(loads),
             "rise_power": tables[related, "rise", "energy"], "fall_power": tables[related, "fall", "energy"],
         })
     for kind in ("setup", "hold"):
