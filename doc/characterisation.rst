@@ -101,10 +101,45 @@ after CLK falls.
 The cell has no static logic, so signoff's logic and arcs checks are replaced
 by the ``pulse`` bench. It drives 250 um of Metal2 (129 ohm, 21 fF at each end)
 with 33 ``pl_lat_1`` P inputs at the far end, and bisects the least write
-pulse of one ``pl_lat_1`` with the far end's slower edge. The ``pulse_margin``
-and ``pulse_single`` rows of ``signoff/nipla.toml`` bind its figures. The
-specification's ``pgen_margin`` rows are defined on the phase net of
-``tmr_chain32``, so they stay pending until that block exists.
+pulses of one ``pl_lat_1`` and of one ``pl_lat_2`` with the far end's slower
+edge. The ``pulse_margin``, ``pulse_margin_double`` and ``pulse_single`` rows
+of ``signoff/nipla.toml`` bind its figures. The specification's
+``pgen_margin`` rows are judged on the phase net of the routed ``tmr_chain32``
+(bench ``pgen``).
+
+``pl_lat_2`` has the P load of ``pl_lat_1``, so a phase line can mix the two,
+but its store node carries twice the output gate and it needs a longer pulse.
+The bench with ``benches/pulse.sp`` alone (a scratch configuration of the
+three cells and the two margin rows, ``signoff run ... --only spec`` on commit
+973e0de) gives these figures. The far-end width and the ``pl_lat_1`` figures
+are those of the full sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (ps)
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - fast_1p32V_m40C
+   * - Width at the far end
+     - 170.6
+     - 267.7
+     - 114.7
+   * - Least write pulse, ``pl_lat_1``
+     - 92
+     - 140
+     - 66
+   * - Least write pulse, ``pl_lat_2``
+     - 110
+     - 168
+     - 78
+   * - Margin, ``pl_lat_2``
+     - 60.6
+     - 99.7
+     - 36.7
+
+Both latches need their longest pulse to write a 1.
 
 maj3_1
 ------
@@ -300,9 +335,42 @@ needed the second search. A ``pl_lat_1`` job took 97 to 107 s, a
 1,540 CPU-seconds for the four cells at three corners, or about 13 minutes on
 two cores.
 
-Projected to the eleven cells of the plan, with ``pl_lat_2`` and ``pl_tmp_1``
-costing as much as ``pl_lat_1``, ``tplatv_1`` as much as ``tplat_1``, the voters
-and filters as much as ``maj3_1`` and ``pl_phgen4_1`` as much as
-``pl_pgen_1``, the three corners need about 3,700 CPU-seconds, or 31 minutes on
-two cores. That is over the 15 minutes of the CI budget, mainly through the
-setup and hold searches of the two redundant latches.
+In ``.ci/run`` on a clean clone of commit 4250ade on two cores
+(``taskset -c 0,1``), the characterisation stage of the six cells took 1,163 s.
+The jobs took, at the three corners:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Cell
+     - One job (s)
+     - Three corners (CPU-s)
+   * - ``tplat_1``
+     - 306 to 341
+     - 983
+   * - ``pl_lat_2``
+     - 122 to 133
+     - 384
+   * - ``pl_lat_1``
+     - 100 to 104
+     - 305
+   * - ``pl_pgen_1``
+     - 74 to 76
+     - 225
+   * - ``maj3_2``
+     - 63 to 75
+     - 205
+   * - ``maj3_1``
+     - 49 to 59
+     - 159
+
+The double-drive cells cost about a quarter more than their unit cells,
+because every delay run carries a sixth load.
+
+Projected to the eleven cells of the plan, with ``pl_tmp_1`` costing as much
+as ``pl_lat_1``, ``tplatv_1`` as much as ``tplat_1``, the filters as much as
+``maj3_1`` and ``pl_phgen4_1`` as much as ``pl_pgen_1``, the three corners need
+about 4,100 CPU-seconds, or 34 minutes on two cores. That is over the
+15 minutes of the CI budget. The two redundant latches alone take about
+1,970 CPU-seconds, nearly half, mainly in their setup and hold searches.

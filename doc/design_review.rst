@@ -206,8 +206,8 @@ it.
        2 CPU-s a run, that is about 130 minutes on 2 cores against a budget of
        15.
      - high
-     - Our own 5x5 index values (loads to 60 fF, and 200 fF for phase
-       drivers), both edges measured in one run, constraint searches started
+     - Our own 5x5 index values (loads to 60 fF, 120 fF for the
+       double-drive cells and 200 fF for phase drivers), both edges measured in one run, constraint searches started
        from the neighbouring result and stopped at 2 ps, and one ngspice
        process for each cell and corner. CI prints the time of each stage, and
        each issue reports the total on 2 cores.
@@ -215,9 +215,10 @@ it.
          in each run, 3x3 constraints from warm-started searches that stop
          at 2 ps, one process for each cell and corner. Both cells at three
          corners took 187 s on two cores (``taskset -c 0,1``).
-       * Projected to the eleven cells, about 27 minutes on two cores, so the
-         15-minute budget is not met yet (see the characterisation note,
-         section Run time).
+       * ``.ci/run`` on a clean clone of commit 4250ade on two cores: the
+         characterisation stage of six cells took 1,163 s. Projected to the
+         eleven cells, about 34 minutes on two cores, so the 15-minute budget
+         is not met yet (see the characterisation note, section Run time).
    * - R8
      - ``chain_shift`` over 200 cycles costs about 26 CPU-minutes at three
        corners, and each chain-generator fault needs ORFS, extraction and a
