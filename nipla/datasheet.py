@@ -234,7 +234,8 @@ def powers(group, related, where):
 def figures(cell, kind, where):
     """Figures of one cell at one corner, in ps, fF, pW and fJ."""
     found = {"area": number(cell, "area", where), "leakage": number(cell, "cell_leakage_power", where),
-             "direction": {}, "capacitance": {}, "delay": {}, "transition": {}, "energy": {}, "own": {}}
+             "direction": {}, "capacitance": {}, "max_load": {}, "delay": {}, "transition": {}, "energy": {},
+             "own": {}}
     signals = [name for name in kind.ports if name not in SUPPLIES]
     names = sorted(str(value(group.args[0])) for group in cell.get_groups("pin"))
     if names != sorted(signals):
@@ -248,6 +249,8 @@ def figures(cell, kind, where):
             raise DatasheetError(f"{where}: pin {name} has no direction")
         if found["direction"][name] == "input":
             found["capacitance"][name] = 1e3 * number(group, "capacitance", f"{where} {name}")
+        if found["direction"][name] == "output":
+            found["max_load"][name] = 1e3 * number(group, "max_capacitance", f"{where} {name}")
 
     # Arcs
     small = kind.loads[0]
@@ -606,15 +609,19 @@ def power_sections(kind, found):
     ]
 
 
+def load_text(found):
+    return " and ".join(f"{whole(load)} fF on {name}" for name, load in sorted(found["max_load"].items()))
+
+
 def drive_section(cell, kind, area, found, others):
     load = femto(kind.loads[-1])
     sentences = []
     for drive, name, figures_of in others:
         sentences += [
             f"``{name}`` has the same function with {drive_words(drive)}. It takes",
-            f"{figures_of['area']:.2f} um2 and its slowest delay into {load} fF at {TYPICAL} is",
-            f"{whole(slowest(figures_of, kind))} ps, against {area:.2f} um2 and {whole(slowest(found, kind))} ps",
-            f"for ``{cell}``."]
+            f"{figures_of['area']:.2f} um2, drives up to {load_text(figures_of)} and its slowest delay into",
+            f"{load} fF at {TYPICAL} is {whole(slowest(figures_of, kind))} ps, against {area:.2f} um2, up to",
+            f"{load_text(found)} and {whole(slowest(found, kind))} ps for ``{cell}``."]
     return [heading("Other drives"), paragraph(*sentences)]
 
 
@@ -712,6 +719,10 @@ def page(cell, views):
     render(Path(views.gds) / f"{cell}.gds", cell, Path(views.pictures) / f"{cell}.png")
 
     capacitances = found[TYPICAL]["capacitance"]
+    for corner in corners:
+        if found[corner]["max_load"] != found[TYPICAL]["max_load"]:
+            raise DatasheetError(f"{views.libraries[corner]}: the max_capacitance of {cell} differs from that "
+                                 f"of {TYPICAL}")
     ports = [(f"``{name}``", shape.pins[name].lower(), capacitance_text(capacitances.get(name)), use)
              for name, use in kind.ports.items()]
     drive_text = "" if drive == 1 else f" with {drive_words(drive)} of ``{family}_1``"
@@ -723,7 +734,8 @@ def page(cell, views):
         heading(cell, "="),
         paragraph(kind.function.format(cell=cell, drive=drive_text)),
         heading("Ports"),
-        paragraph(f"Input capacitances are those of {TYPICAL}."),
+        paragraph(f"Input capacitances are those of {TYPICAL}. The Liberty files let the cell drive up to",
+                  f"{load_text(found[TYPICAL])} (``max_capacitance``, the same at every corner)."),
         table(("Port", "Direction", "Capacitance (fF)", "Use"), ports, (10, 12, 16, 62)),
         heading("Layout"),
         paragraph(

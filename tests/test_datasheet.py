@@ -75,6 +75,10 @@ def area(cell):
     return round(WIDTHS[cell] * 3.78, 4)
 
 
+def largest(cell):
+    return 0.12 if cell.endswith("_2") else 0.06
+
+
 def latch(cell, corner, base=0.2):
     offset = CORNERS.index(corner)
     return f"""
@@ -99,6 +103,7 @@ def latch(cell, corner, base=0.2):
     pin (Q) {{
       direction : output;
       function : "IQ";
+      max_capacitance : {largest(cell)};
       {delay("P", "rising_edge", base + offset)}
       {delay("D", "combinational", base + 0.2 + offset)}
       {power("P", 0.005 + offset)}
@@ -125,7 +130,8 @@ def voter(cell, corner, bases=(0.2, 0.4, 0.6), states=(0.005, 0.007)):
     area : {area(cell)};
     cell_leakage_power : {118.2 + 100 * offset};
     {"".join(pins)}
-    pin (X) {{ direction : output; function : "(A&B)|(B&C)|(C&A)"; {arcs} {energies} }}
+    pin (X) {{ direction : output; function : "(A&B)|(B&C)|(C&A)"; max_capacitance : {largest(cell)};
+      {arcs} {energies} }}
   }}"""
 
 
@@ -137,7 +143,7 @@ def generator(cell, corner):
     cell_leakage_power : {2919.6 + 100 * offset};
     pin (CLK) {{ direction : input; clock : true; capacitance : {0.0049 + 0.001 * offset:g};
       {own(0.06 + offset, slews=CLOCK_SLEWS)} }}
-    pin (P) {{ direction : output;
+    pin (P) {{ direction : output; max_capacitance : 0.2;
       {delay("CLK", "rising_edge", 0.2 + offset, CLOCK_SLEWS, LINE_LOADS)}
       {power("CLK", 0.1 + offset, slews=CLOCK_SLEWS, loads=LINE_LOADS)} }}
   }}"""
@@ -369,9 +375,10 @@ def test_other_drive_is_named_both_ways(views):
     write_lib(views, CORNERS[0], cells_at(CORNERS[0]) + [latch("pl_lat_2", CORNERS[0], base=0.1)])
     text = flat(build(views, "pl_lat_1"))
     # the slowest arc at 30 fF is D to Q falling: 0.1 + 0.2 + 0.05 + 0.023 ns against 0.473 ns here
-    assert ("``pl_lat_2`` has the same function with twice the output drive. It takes 25.40 um2 and its "
-            "slowest delay into 30 fF at typ_1p20V_25C is 373 ps, against 19.96 um2 and 473 ps for "
-            "``pl_lat_1``.") in text
+    assert ("``pl_lat_2`` has the same function with twice the output drive. It takes 25.40 um2, drives up "
+            "to 120 fF on Q and its slowest delay into 30 fF at typ_1p20V_25C is 373 ps, against 19.96 um2, "
+            "up to 60 fF on Q and 473 ps for ``pl_lat_1``.") in text
+    assert "drive up to 60 fF on Q (``max_capacitance``, the same at every corner)." in text
 
     for corner in CORNERS:
         write_lib(views, corner, cells_at(corner) + [latch("pl_lat_2", corner, base=0.1)])
@@ -380,14 +387,28 @@ def test_other_drive_is_named_both_ways(views):
     text = flat(build(views, "pl_lat_2"))
     assert "is a pulsed latch with twice the output drive of ``pl_lat_1``." in text
     assert "``pl_lat_1`` has the same function with the unit output drive. It takes 19.96 um2" in text
-    assert "is 473 ps, against 25.40 um2 and 373 ps for ``pl_lat_2``." in text
+    assert "is 473 ps, against 25.40 um2, up to 120 fF on Q and 373 ps for ``pl_lat_2``." in text
+    assert "drive up to 120 fF on Q (``max_capacitance``, the same at every corner)." in text
 
 
 @pytest.mark.parametrize("bases", [(0.2, 0.4, 0.6), (0.6, 0.4, 0.2), (0.4, 0.6, 0.2)])
 def test_slowest_delay_of_the_other_drive(views, bases):
     write_lib(views, CORNERS[0], cells_at(CORNERS[0]) + [voter("maj3_2", CORNERS[0], bases)])
-    assert "``maj3_2`` has the same function with twice the output drive. It takes 21.77 um2 and its " \
-           "slowest delay into 30 fF at typ_1p20V_25C is 673 ps" in flat(build(views, "maj3_1"))
+    assert "``maj3_2`` has the same function with twice the output drive. It takes 21.77 um2, drives up to " \
+           "120 fF on X and its slowest delay into 30 fF at typ_1p20V_25C is 673 ps" in flat(build(views, "maj3_1"))
+
+
+def test_max_load_that_differs_between_corners_fails(views):
+    write_lib(views, CORNERS[1], [cell.replace("max_capacitance : 0.06", "max_capacitance : 0.05")
+                                  for cell in cells_at(CORNERS[1])])
+    with pytest.raises(datasheet.DatasheetError, match="max_capacitance of pl_lat_1 differs"):
+        build(views, "pl_lat_1")
+
+
+def test_output_without_max_load_fails(views):
+    write_lib(views, CORNERS[0], [cell.replace("max_capacitance : 0.06;", "") for cell in cells_at(CORNERS[0])])
+    with pytest.raises(datasheet.DatasheetError, match="Q: no max_capacitance"):
+        build(views, "pl_lat_1")
 
 
 def test_garbled_other_drive_fails(views):
