@@ -205,7 +205,8 @@ for the same checks on the row cells alone.
 The ``routed`` check on ``tmr_chain32`` alone (``build/block/tmr_chain32/6_final.{odb,gds}``
 under ``[routed]``, ``--only routed``) passes its DRC and LVS (2120 devices)
 and fails only because ``pl_lat_1`` and ``maj3_1`` have no instance in it, which
-is the reason for ``nipla_demo``.
+is the reason for ``nipla_demo`` and its spares (``pl_lat_2`` and ``maj3_2`` too,
+since commit 608a297).
 
 Access to the pins of maj3_1
 ----------------------------

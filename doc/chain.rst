@@ -311,5 +311,6 @@ Demonstration block
 ``nipla_demo`` holds ``tmr_chain32`` under the compiler's instance names, a
 32-bit reference chain of three ``sg13g2_dfrbpq_1`` and a voter of one
 ``sg13g2_o21ai_1`` and two ``sg13g2_nand2_1`` a bit (instances ``ref*``, with
-one ``sg13g2_tiehi`` on the resets), and one ``pl_lat_1`` and one ``maj3_1``
-on ports of their own, so that every row cell is routed.
+one ``sg13g2_tiehi`` on the resets), and one each of ``pl_lat_1``, ``maj3_1``,
+``pl_lat_2`` and ``maj3_2`` on ports of their own, so that every row cell is
+routed.

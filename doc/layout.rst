@@ -5,7 +5,7 @@ Every NIPLA cell is drawn with klayout.db on the row template of the kit's
 ``sg13g2_stdcell`` library. It abuts the kit cells in a row and shares their
 rails, ties and wells. Each cell has a generator in ``nipla.layout``, built on
 the shared drawing module ``nipla.layout.draw``, and ``python -m nipla.layout``
-writes the GDS of both cells. We do not generate the cells with PDKMaster and
+writes the GDS of every cell. We do not generate the cells with PDKMaster and
 c4m-flexcell, because the flexcell canvas set to this template fails the DRC
 deck of the kit on its stock cells (section Flexcell at the template).
 
@@ -53,7 +53,7 @@ Device bands
 ------------
 
 Between the rails a cell has an nMOS band, a middle band and a pMOS band. The
-device rows are aligned to the middle band, which is the same in both cells
+device rows are aligned to the middle band, which is the same in every cell
 whatever the device widths.
 
 * The nMOS Activ hangs from y = 1.08 and reaches down to y = 0.48 at most.
@@ -263,7 +263,7 @@ and ``maj3_1``.
   the output gate, so the light-load delays are a little longer than those of
   the single-drive cells and the delays above about 12 fF are shorter.
 
-Both cells are drawn with klayout.db for the same reason as the others
+Both double-drive cells are drawn with klayout.db for the same reason as the others
 (section Flexcell at the template). The first drawing passed the kit's DRC
 deck, LVS, the LEF check and the abutment check of
 ``signoff run build/scratch/new.toml --only drc,lvs,abutment,lef``, a
