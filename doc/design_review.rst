@@ -84,7 +84,11 @@ it.
          signoff/nipla.toml`` on commit 65daa7d gives a margin of 124 / 218 /
          70 ps (typ / slow / fast) in its row ``pulse_margin``. The Liberty of
          ``pl_pgen_1`` is characterised to 200 fF with ``max_capacitance``
-         (see the characterisation note).
+         (see the characterisation note). Since commit 973e0de the bench also
+         bisects the least write pulse of ``pl_lat_2``, which has the P load
+         of ``pl_lat_1`` and can share its line, in the row
+         ``pulse_margin_double`` (60.6 / 99.7 / 36.7 ps with the replica
+         generator, characterisation note, section pl_pgen_1).
        * ORFS skips CLK and the phase nets in clock tree synthesis
          (``flow/scripts/skip_phase_cts.tcl``), and ``tests/test_block.py``,
          run by ``make routed``, finds no cell on the routed phase nets beyond
