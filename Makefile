@@ -4,7 +4,7 @@ PYTHON ?= $(VENV)/bin/python
 ifeq ($(PYTHON),$(VENV)/bin/python)
 PYTHON_READY := $(VENV)/.installed
 endif
-CELLS := pl_lat_1 pl_pgen_1 maj3_1 tplat_1 pl_lat_2 maj3_2
+CELLS := pl_lat_1 pl_pgen_1 maj3_1 tplat_1 pl_lat_2 maj3_2 pl_phgen4_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 
 .PHONY: all venv views layout lef extract char liberty verilog datasheet chain block routed signoff check test clean

@@ -71,10 +71,26 @@ levels over the opposite one, and a pulse narrower than its ramp keeps the
 slope and peaks below the rail.
 
 Every search is a bisection that stops when its bracket is 2 ps wide and
-returns the passing end. The grid is solved in waves of rising index sum. A
-point starts 50 ps either side of its solved neighbour, and the bracket is
-widened until it holds. All open points of a wave run in one ngspice process
-per round.
+returns the passing end. The grid is solved in waves of rising index sum, and
+a bracket that misses its threshold is widened until it holds. All open points
+of a wave run in one ngspice process per round. A point starts from the best
+guess at hand:
+
+* the first point of the grid from 0 to 0.2 ns;
+* a point with three solved neighbours from the plane through them (a + b - c),
+  30 ps either side;
+* any other point 50 ps either side of one solved neighbour;
+* a hold of the second search from its own setup less the gap between setup
+  and hold of a solved neighbour, 20 ps either side, and bounded from the start
+  by the leads that the window search already judged, which it does not run
+  again.
+
+The least pulse width is one search per slew that passes where both levels
+are written, and a level that a narrower pulse already wrote is not run
+again. Against the searches of commit 0c7ebe3 this saves 25 to 31 % of the
+constraint time of ``tplat_1`` and 40 % of that of ``pl_lat_1`` at typical
+(run time below), and no setup, hold or pulse width moved by more than
+1.7 ps.
 
 Leakage is the supply current at the operating point of six states (D, P and
 Q), where a ``.nodeset`` on Q and on the storage node selects the state.
@@ -106,6 +122,38 @@ edge. The ``pulse_margin``, ``pulse_margin_double`` and ``pulse_single`` rows
 of ``signoff/nipla.toml`` bind its figures. The specification's
 ``pgen_margin`` rows are judged on the phase net of the routed ``tmr_chain32``
 (bench ``pgen``).
+
+pl_phgen4_1
+-----------
+
+One rising edge of CLK gives a pulse on each of P1 to P4, so each output has a
+``rising_edge`` and ``non_unate`` arc from CLK whose ``cell_rise`` and
+``cell_fall`` are the delays to the rise and the fall of that phase. Each R
+pin is tied to its own output through a 0 V source, as on a line of no
+length, and all four outputs carry the same load. The R pins are inputs with
+no arc: in silicon they close the loop from each phase to the next, and an arc
+through them would close a loop in STA. Their capacitance is the charge
+through the 0 V source while the phase rises, over the swing. The energy of a
+sequence is shared evenly by the four outputs, and each share is split between
+its two edges. The loads go on to 250 fF (``max_capacitance``), above the
+190 fF of a phase line of the 32-bit chain with its return wire.
+
+ngspice finds no operating point of the cell from scratch, so the leakage run
+sets the latching nets (the request latch, each ``go``, each replica and its
+sense and late nets, each ``pulse_b``) with ``.nodeset`` at their resting
+levels with CLK low. Its direct Newton and dynamic gmin stepping then give up
+and true gmin stepping converges. The characteriser lets that one warning
+line through and checks every resting level against the expected one. The
+timing runs take every level of that op point as ``.nodeset`` for every
+instance, and ngspice then solves five instances at once. Starting them from
+the latching nets alone took up to a minute of gmin stepping, and a supply
+ramped up from zero in 1 ns made P2 to P4 pulse before CLK rose.
+
+The characteriser fails on any phase that peaks below 0.9 of VDD, that rises
+before the phase ahead of it has fallen, that moves above 0.1 of VDD before
+CLK rises or that rises above 0.1 of VDD again after its pulse. The
+``phgen`` bench stands in for signoff's logic and arcs checks (phase
+controller note, section Bench).
 
 ``pl_lat_2`` has the P load of ``pl_lat_1``, so a phase line can mix the two,
 but its store node carries twice the output gate and it needs a longer pulse.

@@ -381,8 +381,13 @@ reviewer's.
        has run. The datasheet states the highest clock at slow, with a bench
        case just above it that must fail, and the rule bench runs with
        mismatch samples at slow.
-     - * pending: ``pl_phgen4_1`` and its ``phgen`` bench (issue:
-         pl_phgen4_1, the four-phase non-overlap controller)
+     - * ``pl_phgen4_1`` starts phase 1 from a NOR3 of P4, R4 and a CLK
+         request, so it waits for phase 4 (phase controller note, section
+         Circuit). The ``phgen`` bench runs a 2 GHz clock and a clock 3 %
+         above the highest clock at every corner, and the rows
+         ``phgen_fast_overlap``, ``phgen_above_overlap`` and
+         ``phgen_above_waits`` bind them. The highest clock at slow is
+         ``phgen_fmax`` (phase controller note, section Results).
        * pending: the rule under mismatch (issue: tmr_chain32 on
          pl_phgen4_1)
    * - G4
@@ -395,8 +400,12 @@ reviewer's.
      - Each phase starts from the fall of the previous line's far end,
        brought back on a return wire. The chain is extracted with resistance
        and each gap is measured at the two stages' own P pins.
-     - * pending: return pins of ``pl_phgen4_1`` (issue: pl_phgen4_1) and the
-         chain extracted with resistance (issue: tmr_chain32 on pl_phgen4_1)
+     - * ``pl_phgen4_1`` starts each phase from a NOR of the previous
+         phase's output and its R pin, so the far end's fall sets the gap. The
+         ``phgen`` bench ties each R pin to the far end of the phase line
+         model and reads every gap there (row ``phgen_gap_margin``).
+       * pending: the chain extracted with resistance, with its gaps at each
+         stage's own P pin (issue: tmr_chain32 on pl_phgen4_1)
    * - G5
      - A stand-in ``tplatv_1`` needs 273 ps at slow. With the fast-corner
        write scaled by the latch's ratio, a pulse wide enough at fast is 343

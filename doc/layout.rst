@@ -269,6 +269,80 @@ deck, LVS, the LEF check and the abutment check of
 ``signoff run build/scratch/new.toml --only drc,lvs,abutment,lef``, a
 scratch configuration of the two cells, on commit 608a297.
 
+pl_phgen4_1
+-----------
+
+``pl_phgen4_1`` is 678 sites (325.44 um) wide. The control logic of phase 1
+takes the left 17 um, and the four phase blocks follow from left to right,
+starting at x = 17.2, 100.1, 171.3 and 251.0 um. Each phase block holds its
+start gate, the replica, the sense inverter, the late buffer, the pulse NAND
+and the 40-finger output inverter, in that order. Phases 2 to 4 add a tap
+inverter after the late buffer (``wrote2`` to ``wrote4``) and one after the
+go bar (``busy3``, ``busy4``), and phase 4 adds ``p4_copy`` ahead of its
+output inverter, so that the long wires to the control logic hang on the taps
+and not on a net of a pulse.
+
+* The control block holds, from the left, the three CLK edge inverters, the
+  request stack (VSS, clk_d, req_m, CLK, ``req_b`` and the mirror of the
+  first four), ``MPQ1`` with the long-channel keeper, the MOS capacitor on
+  ``req_b``, the request inverter and the ask stack. The request stack has no
+  pMOS above it, so its pairs of CLK and clk_d gates are joined by poly bars
+  at y = 2.50 and 3.00.
+* The start gate of phases 2 to 4 holds the weak pull-down of its R pin, the
+  P fingers with pads at level M and the R fingers with pads at level A. The
+  NOR3 of phase 1 holds the ``ask_b``, ``p4_copy`` and R4 fingers (16 pMOS
+  each). The ready gates (the ``busy3`` tap, the ya NAND and the ready NOR3)
+  sit between the go bar of phase 3 and its replica.
+* In phases 2 to 4, ``late_b`` hops over its tap on Metal2 at y = 2.98 to the
+  NAND's late line.
+* Each NAND unit runs VSS, ``late_b``, mid, go, out, go, mid, ``late_b``, VSS
+  in the nMOS row, with the mid node joined at level A, ``late_b`` on level M
+  and ``go`` on level B.
+* Every device keeps the series order of the schematic, with the input that
+  comes last next to the output node.
+
+Nets between blocks run on Metal2:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - y (um)
+     - Nets
+   * - 0.51
+     - ``wrote4`` to the ask stack
+   * - 0.93
+     - local joins over the nMOS row; the R1 to R3 pins; ``busy3``
+   * - 1.34
+     - ``ready`` to the ask stack; ``busy4`` to the ready NOR3
+   * - 1.75
+     - ``p4_copy`` back to the phase 1 NOR3; ``ask_b``
+   * - 2.16
+     - ``late_b1`` to ``MPQ1``; ``wrote2`` and ``wrote3`` to the ya NAND
+   * - 2.57
+     - each ``go`` to its replica and NAND; CLK
+   * - 2.98
+     - local joins over the pMOS row; ``late_b`` over its tap; the R4 pin
+
+The pins are CLK (a Metal2 bar at y = 2.57), R1 to R3 and R4 (Metal2 stubs of
+0.945 by 0.20 um at y = 0.93 and 2.98) and P1 to P4 (the Metal1 levels and
+the 40 straps of each output inverter).
+
+The cell is wide because nothing is shared between the phase blocks and the
+wrap from phase 4 to phase 1 crosses the whole cell. In the first drawing,
+without the taps, the P4 net carried 108 fF of wiring back to the phase 1
+NOR3, and ``late2`` and ``late4`` 26 and 59 fF to the control logic, which
+made phases 2 and 4 about 90 ps wider than phases 1 and 3 at the slow corner.
+With the taps those nets carry 2.5 to 11 fF, and the long wires are
+``p4_copy`` (99 fF), ``ready`` (75 fF), ``wrote4`` (59 fF) and ``busy4``
+(30 fF). Each ``go`` carries 23 to 33 fF. The Metal2 tracks block vertical
+Metal2 over most of the cell, so a router reaches the pins from Metal3. Both
+drawings passed the kit's DRC deck, LVS, the LEF check, the original check
+and the abutment check with the other six row cells, in
+``signoff run build/scratch/phgen_layout.toml --only drc,lvs,lef,original``
+and a scratch abutment configuration of all seven row cells, on the
+uncommitted tree of commit 0c7ebe3.
+
 Cell sizes
 ----------
 
@@ -308,6 +382,10 @@ given for comparison.
      - 10
      - 4.80
      - 18.144
+   * - ``pl_phgen4_1``
+     - 678
+     - 325.44
+     - 1230.163
    * - ``sg13g2_dlhq_1`` (kit)
      - 17
      - 8.16

@@ -1,7 +1,7 @@
 export PLATFORM = ihp-sg13g2
 
 NIPLA_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
-NIPLA_CELLS = pl_lat_1 pl_pgen_1 maj3_1 tplat_1 pl_lat_2 maj3_2
+NIPLA_CELLS = pl_lat_1 pl_pgen_1 maj3_1 tplat_1 pl_lat_2 maj3_2 pl_phgen4_1
 CHAIN_DIR ?= $(NIPLA_ROOT)/build/chain
 
 # RUN AREA

@@ -15,6 +15,7 @@ from liberty.parser import parse_liberty
 
 from nipla import spice
 from nipla.lef import LefError, macro
+from nipla.study import phases as phase_study
 from nipla.study import pulse_budget
 from nipla.study.critical_charge import UPPER_FC, bench
 from nipla.template import LAYERS, read_cell
@@ -96,8 +97,28 @@ KINDS = {
             "delay to its falling edge, so their difference is the width of the pulse at the pin."),
         power_note="The Liberty splits the energy of one pulse evenly between the two edges of P.",
         records=("pulse budget record",)),
+    "phases": Kind(
+        function=(
+            "``{cell}`` makes one pulse on each of P1, P2, P3 and P4 in turn for each rising edge of CLK{drive} "
+            "and drives four phase lines of pulsed latches. Each line's far end comes back on its R pin, and a "
+            "phase starts once both ends of the phase before it have fallen, so two phases never overlap. "
+            "Phase 1 starts once CLK has risen and the phase 4 line is low. A clock too fast for the sequence "
+            "delays phase 1 and drops edges. Each pulse is ended by a replica of one latch copy's write, as in "
+            "``pl_pgen_1``. An open R pin is pulled low inside the cell, and the phase then starts from the near "
+            "end of the line before it."),
+        ports={"CLK": "clock, one sequence for each rising edge",
+               **{f"P{phase}": f"phase {phase} to its line" for phase in range(1, 5)},
+               **{f"R{phase}": f"far end of the phase {phase} line" for phase in range(1, 5)}, **SUPPLY_PORTS},
+        arcs=tuple((f"P{phase}", "CLK", "rising_edge", f"CLK rising to P{phase}") for phase in range(1, 5)),
+        own={"CLK": "CLK rise and fall besides the phases"}, slew=0.05, loads=(0.05, 0.18),
+        timing_note=(
+            "For CLK rising to a phase the rise entry is the delay to the rising edge of the phase and the fall "
+            "entry the delay to its falling edge. Each R pin was tied to its own output, as on a line of no "
+            "length."),
+        power_note="The Liberty shares the energy of one sequence evenly among the four phases and splits each share between its two edges.",
+        records=("phase controller record",)),
 }
-FAMILIES = {"pl_lat": "latch", "tplat": "tmr", "maj3": "voter", "pl_pgen": "pulse"}
+FAMILIES = {"pl_lat": "latch", "tplat": "tmr", "maj3": "voter", "pl_pgen": "pulse", "pl_phgen4": "phases"}
 
 
 def family_of(cell):
@@ -121,6 +142,7 @@ class Views:
     records: Path = Path("doc/datasheets")        # folder of CELL.qcrit.json
     schematics: Path = Path("cells")
     pulse_record: Path = Path("doc/pulse_budget.json")
+    phase_record: Path = Path("doc/phases.json")
 
 
 # LIBERTY
@@ -388,6 +410,15 @@ def read_pulse_record(path, corners):
     return record, widths
 
 
+def read_phase_record(path, corners):
+    """Figures of the phase bench at each corner, from a phase controller record."""
+    try:
+        record = phase_study.read_record(path)
+    except phase_study.StudyError as error:
+        raise DatasheetError(str(error)) from None
+    return record, {corner: record["corners"][corner] for corner in corners}
+
+
 def read_record(path, nets):
     """Critical-charge rows of a study record, which must cover exactly the given nets at both bits."""
     path = Path(path)
@@ -642,6 +673,35 @@ def pulse_section(record, widths):
     ]
 
 
+def phase_section(record, figures):
+    corners = list(figures)
+    slow = next(corner for corner in corners if corner.startswith("slow"))
+    rows = [(f"Width of P{phase} at the far latch (ps)", *[whole(figures[corner][f"width{phase}_ps"]) for corner in corners])
+            for phase in range(1, 5)]
+    rows += [("Least write pulse of ``tplat_1`` (ps)", *[whole(figures[corner]["least_write_ps"]) for corner in corners]),
+             ("Width margin (ps)", *[whole(figures[corner]["width_margin_ps"]) for corner in corners]),
+             *[(f"Gap from P{pair[0]} to P{pair[1]} (ps)", *[whole(figures[corner][f"gap{pair}_ps"]) for corner in corners])
+               for pair in ("12", "23", "34")],
+             ("Wrap from P4 to P1 at 500 MHz (ps)", *[whole(figures[corner]["wrap_ps"]) for corner in corners]),
+             ("t_CQ + t_hold of ``tplat_1`` (ps)", *[whole(figures[corner]["loop_ps"]) for corner in corners]),
+             ("Gap margin (ps)", *[whole(figures[corner]["gap_margin_ps"]) for corner in corners]),
+             ("Lowest peak (share of VDD)", *[f"{figures[corner]['peak_share']:.2f}" for corner in corners]),
+             ("Sequence period (ps)", *[whole(figures[corner]["sequence_ps"]) for corner in corners]),
+             ("Highest clock (MHz)", *[whole(figures[corner]["fmax_mhz"]) for corner in corners])]
+    return [
+        heading("Phases at the far latch"),
+        paragraph(
+            "Each output drives the phase line model of the pulse width note (section Phase line model) with",
+            "its R pin on the far end, and CLK runs at 500 MHz. Widths and gaps are read at 50 % of VDD at the",
+            "far end. A gap runs from the fall of one phase to the rise of the next, and the wrap from P4 to the",
+            "next P1. The least write pulse and t_CQ + t_hold come from the pulse budget record. The sequence",
+            "period is the time from one P1 to the next when every edge waits for phase 4. The highest clock is",
+            "the one at which the sequence still fits the period and the widest pulse with t_CQ + t_hold fits a",
+            f"quarter of it, {whole(figures[slow]['fmax_mhz'])} MHz at {slow}. The figures come from {source(record)}."),
+        corner_table(corners, rows),
+    ]
+
+
 def charge_sections(cell, record, charges, nets, distance, pair_of):
     rows = []
     for net in sorted(nets, key=lambda net: (group_of(net), net.lower())):
@@ -711,6 +771,8 @@ def page(cell, views):
     # RECORDS
     if kind_name == "pulse":
         pulse_record, widths = read_pulse_record(views.pulse_record, corners)
+    if kind_name == "phases":
+        phase_record, phase_figures = read_phase_record(views.phase_record, corners)
     if kind_name == "tmr":
         nets = netlist_nets(Path(views.schematics) / f"{cell}.cdl")
         record, charges = read_record(Path(views.records) / f"{cell}.qcrit.json", nets)
@@ -749,6 +811,8 @@ def page(cell, views):
         sections += drive_section(cell, kind, shape.area, found[TYPICAL], others)
     if kind_name == "pulse":
         sections += pulse_section(pulse_record, widths)
+    if kind_name == "phases":
+        sections += phase_section(phase_record, phase_figures)
     if kind_name == "tmr":
         sections += charge_sections(cell, record, charges, nets, distance, pair_of)
     return "\n\n".join(sections) + "\n"

@@ -36,7 +36,12 @@ def header(corner):
             ".options num_threads=1\n")
 
 
-def simulate(deck, folder, minutes=10):
+def failure(line, allowed=()):
+    """Whether a line of ngspice output reports an error; allowed lists whole lines that do not."""
+    return bool(re.search(r"\berror\b|\bfailed\b|interrupted", line, re.IGNORECASE)) and line.strip() not in allowed
+
+
+def simulate(deck, folder, minutes=10, allowed=()):
     """Run one ngspice deck in its own folder and return what it printed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -53,22 +58,22 @@ def simulate(deck, folder, minutes=10):
     output = done.stdout + done.stderr
     (folder / "ngspice.out").write_text(output)
     for line in output.splitlines():
-        if re.search(r"\berror\b|\bfailed\b|interrupted", line, re.IGNORECASE):
+        if failure(line, allowed):
             raise SpiceError(f"{folder}: {line.strip()}")
     if done.returncode != 0:
         raise SpiceError(f"{folder}: ngspice exited with {done.returncode}")
     return output
 
 
-def run(deck, folder, names, minutes=10):
+def run(deck, folder, names, minutes=10, allowed=()):
     """Run one ngspice deck in its own folder and return the figures it printed."""
-    return figures(simulate(deck, folder, minutes), names, folder)
+    return figures(simulate(deck, folder, minutes, allowed), names, folder, allowed)
 
 
-def figures(output, names, where="ngspice"):
+def figures(output, names, where="ngspice", allowed=()):
     """Named figures from ngspice output; any error, missing or unreadable figure fails."""
     for line in output.splitlines():
-        if re.search(r"\berror\b|\bfailed\b|interrupted", line, re.IGNORECASE):
+        if failure(line, allowed):
             raise SpiceError(f"{where}: {line.strip()}")
     found = {}
     for line in output.splitlines():

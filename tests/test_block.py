@@ -12,7 +12,7 @@ from nipla.chain.reader import read_verilog
 ROOT = Path(__file__).resolve().parents[1]
 STA_REPORT = ROOT / "flow/scripts/sta_report.tcl"
 KIT_LIBERTY = "{root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{{corner}}.lib"
-ROW_CELLS = {"pl_lat_1", "pl_pgen_1", "maj3_1", "tplat_1", "pl_lat_2", "maj3_2"}
+ROW_CELLS = {"pl_lat_1", "pl_pgen_1", "maj3_1", "tplat_1", "pl_lat_2", "maj3_2", "pl_phgen4_1"}
 
 # Clock ports on which the flow may build a tree, for each block.
 BLOCKS = {"tmr_chain32": (), "nipla_demo": ("CLKR",)}

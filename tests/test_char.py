@@ -176,11 +176,6 @@ def test_search_with_a_lost_result_fails():
 
 # PICKS
 
-@pytest.mark.parametrize("widths", [[0.05, 0.08], [0.08, 0.05]])
-def test_pulse_width_takes_the_wider_write(widths):
-    assert latch.widest(widths) == 0.08
-
-
 @pytest.mark.parametrize("kept", [[-0.2, 0.099], [0.099, -0.2]])
 def test_hold_takes_the_latest_kept_lead(kept):
     assert latch.hold_from(kept, 0.1) == pytest.approx(-0.099)
@@ -301,7 +296,7 @@ def stand_in_latch(tmp_path, nets=("qa", "qb", "qc")):
     ({"qa": 1.2, "qb": 1.2, "qc": 1.2}, 0), ({"qa": 1.2, "qb": 0.0, "qc": 1.2}, None),
 ])
 def test_trial_reads_every_storage_node(tmp_path, monkeypatch, copies, expected):
-    def simulate(deck, folder, minutes=10):
+    def simulate(deck, folder, minutes=10, allowed=()):
         names = re.search(r"(?m)^wrdata waves.txt (.*)$", deck).group(1).split()
         stop = float(re.search(r"(?m)^tran \S+ (\S+)n", deck).group(1)) * 1e-9
         values = [str(copies[name[5:-1]]) if name.startswith("v(x0.") else "0" for name in names]
@@ -380,7 +375,7 @@ def stand_in(tmp_path):
 
 def fake_ngspice(monkeypatch, rows):
     """ngspice replaced by a writer of the deck's waveform file, cut or spoilt by rows."""
-    def simulate(deck, folder, minutes=10):
+    def simulate(deck, folder, minutes=10, allowed=()):
         names = re.search(r"(?m)^wrdata waves.txt (.*)$", deck).group(1).split()
         stop = float(re.search(r"(?m)^tran \S+ (\S+)n", deck).group(1)) * 1e-9
         lines = [" ".join(["time"] + names)]

@@ -46,7 +46,7 @@ def test_yosys_reads(library):
                          capture_output=True, text=True, timeout=60)
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
-    assert "Imported 4 cell types" in output
+    assert "Imported 5 cell types" in output
     assert not [line for line in output.splitlines() if "Warning" in line or "ERROR" in line], output
 
 

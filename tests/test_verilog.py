@@ -106,6 +106,25 @@ def test_pulse_width_is_fall_less_rise(tmp_path):
     assert specify(text) == "    (posedge CLK => (P +: 1'b1)) = (0.162, 0.33);\n"
 
 
+def test_phases_take_their_own_arcs(tmp_path):
+    text = models(tmp_path)["pl_phgen4_1"]
+    assert "    P1 <= #(0.41) 1'b1;\n    P1 <= #(0.59) 1'b0;\n" in text
+    assert "    P4 <= #(1.49) 1'b1;\n    P4 <= #(1.67) 1'b0;\n" in text
+    lines = specify(text).splitlines()
+    assert lines[0] == "    (posedge CLK => (P1 +: 1'b1)) = (0.41, 0.59);"
+    assert lines[3] == "    (posedge CLK => (P4 +: 1'b1)) = (1.49, 1.67);"
+
+
+@pytest.mark.parametrize("phase", [2, 3, 4])
+def test_phase_that_rises_before_the_one_ahead_falls_fails(tmp_path, phase):
+    cases = records()
+    arc = cases["pl_phgen4_1"]["timing"][phase - 1]
+    ahead = cases["pl_phgen4_1"]["timing"][phase - 2]
+    arc["cell_rise"] = [[value - 0.001 for value in row] for row in ahead["cell_fall"]]
+    with pytest.raises(VerilogError, match=f"P{phase} rises"):
+        models(tmp_path, cases, ["pl_phgen4_1"])
+
+
 def test_pulse_that_does_not_fall_fails(tmp_path):
     cases = records()
     arc = cases["pl_pgen_1"]["timing"][0]
@@ -141,7 +160,7 @@ def test_models_keep_the_cell_interface(tmp_path, cell):
     assert lines[-2:] == ["endmodule", "`endcelldefine"]
 
 
-@pytest.mark.parametrize("cell", ["maj3_1", "tplat_1"])
+@pytest.mark.parametrize("cell", ["maj3_1", "tplat_1", "pl_phgen4_1"])
 def test_models_follow_the_schematic_ports(tmp_path, cell):
     ports = {name: direction for name, direction in read_pininfo(SCHEMATICS / f"{cell}.cdl", cell).items()
              if name not in ("VDD", "VSS")}
@@ -223,7 +242,7 @@ def test_main_writes_every_model(tmp_path, capsys):
     path = library(tmp_path, cases)
     assert main(["--lib", str(path), "--out", str(tmp_path / "verilog")]) == 0
     assert sorted(item.name for item in (tmp_path / "verilog").iterdir()) == \
-        ["maj3_1.v", "maj3_2.v", "pl_lat_1.v", "pl_lat_2.v", "pl_pgen_1.v", "tplat_1.v"]
+        ["maj3_1.v", "maj3_2.v", "pl_lat_1.v", "pl_lat_2.v", "pl_pgen_1.v", "pl_phgen4_1.v", "tplat_1.v"]
 
 
 def test_main_fails_on_a_cell_missing_from_the_liberty(tmp_path, capsys):

@@ -13,7 +13,7 @@ module pl_lat_1 (D, P, Q);
   specify
     (D => Q) = (0.191098, 0.188183);
     (posedge P => (Q +: D)) = (0.169284, 0.197326);
-    $setuphold(negedge P, D, 0.19248, -0.0935547);
+    $setuphold(negedge P, D, 0.191875, -0.0925);
     $width(posedge P, 0.159375);
   endspecify
 endmodule

@@ -13,8 +13,8 @@ module pl_lat_2 (D, P, Q);
   specify
     (D => Q) = (0.182513, 0.182303);
     (posedge P => (Q +: D)) = (0.163389, 0.189662);
-    $setuphold(negedge P, D, 0.210156, -0.104883);
-    $width(posedge P, 0.185156);
+    $setuphold(negedge P, D, 0.210938, -0.104063);
+    $width(posedge P, 0.185938);
   endspecify
 endmodule
 `endcelldefine

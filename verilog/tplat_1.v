@@ -13,7 +13,7 @@ module tplat_1 (D, P, Q);
   specify
     (D => Q) = (0.226087, 0.21929);
     (posedge P => (Q +: D)) = (0.21837, 0.227131);
-    $setuphold(negedge P, D, 0.201465, -0.101465);
+    $setuphold(negedge P, D, 0.203125, -0.101953);
     $width(posedge P, 0.173437);
   endspecify
 endmodule

@@ -3,10 +3,11 @@ export DESIGN_NAME = nipla_demo
 include $(dir $(lastword $(MAKEFILE_LIST)))../common.mk
 
 # FLOORPLAN
-# About 8,700 um2 of cells in 34 rows of 276 sites, so half the core is filled.
+# About 10,100 um2 of cells in 22 rows of 717 sites, so a third of the core is filled. The core
+# is wide enough for pl_phgen4_1 (678 sites).
 # Rows start on multiples of the row height, so the core corners are given on that grid.
-export DIE_AREA = 0 0 172.8 173.88
-export CORE_AREA = 20.16 22.68 152.64 151.2
+export DIE_AREA = 0 0 384 128.52
+export CORE_AREA = 20.16 22.68 364.32 105.84
 export PLACE_DENSITY = 0.6
 
 # CLOCK TREE

@@ -15,12 +15,17 @@ SPARES = (
     Instance("spare_maj3_1", "maj3_1", (("A", "MA"), ("B", "MB"), ("C", "MC"), ("X", "MX"))),
     Instance("spare_pl_lat_2", "pl_lat_2", (("D", "LD2"), ("P", "LP2"), ("Q", "LQ2"))),
     Instance("spare_maj3_2", "maj3_2", (("A", "MA2"), ("B", "MB2"), ("C", "MC2"), ("X", "MX2"))),
+    # Each R pin takes its phase's own port net, so the router draws the return wire.
+    Instance("spare_pl_phgen4_1", "pl_phgen4_1",
+             (("CLK", "GCLK"), *((f"P{phase}", f"GP{phase}") for phase in range(1, 5)),
+              *((f"R{phase}", f"GP{phase}") for phase in range(1, 5)))),
 )
 PORTS = (("CLK", "input"), ("D", "input"), ("Q", "output"), ("CLKR", "input"), ("DR", "input"), ("QR", "output"),
          ("LD", "input"), ("LP", "input"), ("LQ", "output"),
          ("MA", "input"), ("MB", "input"), ("MC", "input"), ("MX", "output"),
          ("LD2", "input"), ("LP2", "input"), ("LQ2", "output"),
-         ("MA2", "input"), ("MB2", "input"), ("MC2", "input"), ("MX2", "output"))
+         ("MA2", "input"), ("MB2", "input"), ("MC2", "input"), ("MX2", "output"),
+         ("GCLK", "input"), ("GP1", "output"), ("GP2", "output"), ("GP3", "output"), ("GP4", "output"))
 
 
 def reference(bits):
@@ -107,9 +112,9 @@ def sdc(design):
               f"set_clock_groups -asynchronous -group {{CLK {phases}}} -group CLKR",
               "",
               "# SPARES",
-              "# The spare latches and voters have no clock of their own in this block.",
-              "set_false_path -from [get_ports {LD LP MA MB MC LD2 LP2 MA2 MB2 MC2}]",
-              "set_false_path -to [get_ports {LQ MX LQ2 MX2}]",
+              "# The spare latches, voters and phase controller have no clock of their own in this block.",
+              "set_false_path -from [get_ports {LD LP MA MB MC LD2 LP2 MA2 MB2 MC2 GCLK}]",
+              "set_false_path -to [get_ports {LQ MX LQ2 MX2 GP1 GP2 GP3 GP4}]",
               ""]
     return "\n".join(lines)
 

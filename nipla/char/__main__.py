@@ -6,10 +6,11 @@ import time
 from pathlib import Path
 
 from nipla import lef, spice
-from nipla.char import gate, latch, pgen
+from nipla.char import gate, latch, pgen, phgen
 
 # Longest first, which is the order in which the jobs are started
-KINDS = {"tplat_1": latch, "pl_lat_1": latch, "pl_lat_2": latch, "pl_pgen_1": pgen, "maj3_1": gate, "maj3_2": gate}
+KINDS = {"tplat_1": latch, "pl_lat_2": latch, "pl_lat_1": latch, "pl_phgen4_1": phgen, "pl_pgen_1": pgen,
+         "maj3_1": gate, "maj3_2": gate}
 
 
 def job(cell, corner, out, work, lef_folder, extracted):

@@ -95,7 +95,7 @@ class Deck:
         self.probes += [f"v(x{index}.{node})" for node in internal]
         return index
 
-    def text(self, stop_ns, netlist_path, max_step_ns=None):
+    def text(self, stop_ns, netlist_path, max_step_ns=None, uic=False):
         return "\n".join([
             f"* {self.title}",
             spice.header(self.corner).rstrip(),
@@ -105,17 +105,17 @@ class Deck:
             "set num_threads=1",
             "set wr_singlescale",
             "set wr_vecnames",
-            f"tran {STEP_NS}n {stop_ns:.6g}n 0 {max_step_ns or MAX_STEP_NS}n",
+            f"tran {STEP_NS}n {stop_ns:.6g}n 0 {max_step_ns or MAX_STEP_NS}n" + (" uic" if uic else ""),
             "wrdata waves.txt " + " ".join(self.probes),
             ".endc",
             ".end",
             "",
         ])
 
-    def run(self, stop_ns, folder, netlist_path, max_step_ns=None, minutes=20):
+    def run(self, stop_ns, folder, netlist_path, max_step_ns=None, minutes=20, allowed=(), uic=False):
         folder = Path(folder)
         # Run a little past the stop, so that a window may end exactly there.
-        spice.simulate(self.text(stop_ns + 0.05, netlist_path, max_step_ns), folder, minutes)
+        spice.simulate(self.text(stop_ns + 0.05, netlist_path, max_step_ns, uic), folder, minutes, allowed)
         waves = Waves.read(folder / "waves.txt")
         for probe in self.probes:
             waves[probe]

@@ -5,7 +5,7 @@ from pathlib import Path
 from nipla import spice
 from nipla.char import measure
 from nipla.char.bench import EDGE_NS, RAMP, Deck, Ramp, netlist
-from nipla.char.search import STOP_NS, grid_search
+from nipla.char.search import STOP_NS, grid_search, plane_guess
 
 # TABLE INDICES (ns, pF)
 SLEWS = (0.01, 0.05, 0.15, 0.4, 1.0)
@@ -24,6 +24,9 @@ CONSTRAINT_STEP = 0.02   # largest internal step of the constraint trials
 CAP_SLEW = 2             # slew index whose run gives the pin capacitance
 BRACKETS = {"setup": (-1.0, 2.0), "hold": (-2.0, 1.0), "mpw": (0.0, 2.0)}
 SPAN = 0.05              # first bracket of a warm-started search, either side of its neighbour
+HOLD_SPAN = 0.02         # the same for hold, whose gap to setup changes little between neighbours
+PLANE_SPAN = 0.03        # the same for a guess from three neighbours
+FIRST_GUESS = (0.1, 0.1)  # centre and span of the first wave, which widens to BRACKETS if it misses
 
 
 class LatchError(Exception):
@@ -349,30 +352,24 @@ def hold_from(kept_leads, setup):
     return -lead if setup - lead <= 2 * STOP_NS else None
 
 
-def widest(widths):
-    """The least pulse width that writes both levels."""
-    if not widths:
-        raise LatchError("no pulse width")
-    return max(widths)
-
-
 def constraints(cell, corner, root, path):
     """Setup, hold and least pulse width, in ns.
 
     Setup is the least lead of D over P's closing edge that Q and every storage node take.
     Hold is the least lag at which they all keep the old level: the largest lead at which
     the window search saw them keep it, negated, where that lead lies next to the setup
-    point; a second search finds it where they were still between levels there."""
+    point; a second search finds it where they were still between levels there. The pulse
+    width is the least that writes both levels."""
     evaluate, outcomes, counter = constraint_trials(cell, corner, root, path)
     size = range(len(CONSTRAINT_SLEWS))
     keys = [(f"window_{edge}", i, j) for edge in ("rise", "fall") for i in size for j in size]
-    keys += [(f"mpw_{value}", i, 0) for value in (0, 1) for i in size]
+    keys += [("mpw", i, 0) for i in size]
     brackets = {key[0]: BRACKETS["setup"] if key[0].startswith("window") else BRACKETS["mpw"] for key in keys}
-    found = grid_search(keys, evaluate, brackets, SPAN)
+    found = grid_search(keys, both_levels(evaluate, outcomes), brackets, SPAN, guess=first_guess)
     result = {}
     unresolved = []
     for (name, i, j), value in found.items():
-        if name.startswith("mpw"):
+        if name == "mpw":
             result[name, i, j] = value
             continue
         edge = name.split("_")[1]
@@ -387,11 +384,64 @@ def constraints(cell, corner, root, path):
         def kept_at(trials):
             evaluate([(key, -lag) for key, lag in trials])
             return [outcomes[key, -lag] == 0 for key, lag in trials]
-        lags = grid_search(unresolved, kept_at, BRACKETS["hold"], SPAN,
-                           centres={key: -found[key] + SPAN for key in unresolved})
+
+        # Leads that the window search judged bound each hold search from the start
+        judged = {key: {} for key in unresolved}
+        for (key, lead), seen in outcomes.items():
+            if key in judged:
+                judged[key][-lead] = seen == 0
+
+        def hold_guess(key, lags):
+            """Setup of the key less the gap between setup and hold of a solved neighbour."""
+            name, i, j = key
+            edge = name.split("_")[1]
+            for other in ((name, i - 1, j), (name, i, j - 1)):
+                hold = lags.get(other, result.get((f"hold_{edge}", other[1], other[2])))
+                if hold is not None:
+                    return hold + found[other] - found[key], HOLD_SPAN
+            return SPAN - found[key], SPAN
+
+        lags = grid_search(unresolved, kept_at, BRACKETS["hold"], SPAN, guess=hold_guess, known=judged)
         for (name, i, j), lag in lags.items():
             result[f"hold_{name.split('_')[1]}", i, j] = lag
     return result, counter[0]
+
+
+def first_guess(key, found):
+    """Plane through three solved neighbours inside the grid, and a fixed first bracket for the
+    first wave; None leaves the key to its one solved neighbour."""
+    centre = plane_guess(key, found)
+    if centre is not None:
+        return centre, PLANE_SPAN
+    if key[1] + key[2] == 0:
+        return FIRST_GUESS
+    return None
+
+
+def both_levels(evaluate, outcomes):
+    """Evaluator that runs a pulse width key ("mpw", i, 0) as a write of 0 and a write of 1, and
+    passes it where both are written.
+
+    A level that was written by a narrower pulse is not run again. Once one level fails where
+    the other is written, only the failing one is simulated for the rest of that search."""
+    def written_before(part, width):
+        return any(seen == 1 and tried <= width for (key, tried), seen in outcomes.items() if key == part)
+
+    def judge(trials):
+        asked, plan = [], []
+        for key, value in trials:
+            if key[0] != "mpw":
+                parts = [key]
+            else:
+                parts = [(f"mpw_{level}", key[1], key[2]) for level in (0, 1)]
+                parts = [part for part in parts if not written_before(part, value)]
+            plan.append(parts)
+            asked += [(part, value) for part in parts]
+        if asked:
+            evaluate(asked)
+        return [all(outcomes[part, value] == 1 for part in parts) for parts, (_, value) in zip(plan, trials)]
+
+    return judge
 
 
 # RECORD
@@ -448,7 +498,7 @@ def characterise(cell, corner, root, area, extracted=None):
         })
     record["constraints"].append({
         "pin": "P", "related_pin": "P", "timing_type": "min_pulse_width", "slews": list(CONSTRAINT_SLEWS),
-        "rise_constraint": [widest([found["mpw_0", i, 0], found["mpw_1", i, 0]]) for i in size],
+        "rise_constraint": [found["mpw", i, 0] for i in size],
     })
     record["internal_power"].append({
         "pin": "P", "when": "D&Q | !D&!Q", "slews": list(SLEWS),

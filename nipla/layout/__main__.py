@@ -1,7 +1,7 @@
 import argparse
 import importlib
 
-CELLS = ("pl_lat_1", "pl_pgen_1", "maj3_1", "tplat_1", "pl_lat_2", "maj3_2")
+CELLS = ("pl_lat_1", "pl_pgen_1", "maj3_1", "tplat_1", "pl_lat_2", "maj3_2", "pl_phgen4_1")
 
 
 def main(argv=None):

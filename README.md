@@ -12,6 +12,7 @@ NIPLA (Non-overlapping Interleaved Pulsed-Latch Array) is a library of triple-re
 | `tplat_1` | three pulsed-latch copies and a voter, one chain bit | drawn, LVS and DRC clean, Liberty at three corners with setup, hold and pulse width judged at all three copies, upset and copy benches |
 | `pl_lat_2` | `pl_lat_1` with a two-finger output inverter, same D and P loads | drawn, LVS and DRC clean, Liberty at three corners |
 | `maj3_2` | `maj3_1` with a two-finger output inverter, same input loads | drawn, LVS and DRC clean, Liberty at three corners |
+| `pl_phgen4_1` | four-phase controller: one pulse on P1 to P4 in turn for each rising CLK edge, each phase started by the fall of the previous line's far end (R1 to R4), so phases never overlap | drawn, LVS and DRC clean, Liberty at three corners, phgen bench; not yet in the chain (see the phase controller note) |
 
 Every drawn cell has a datasheet page in `doc/datasheets/`, made by `make datasheet` from the Liberty, LEF, GDS and study records. The other cells of the library are listed in `signoff/pending` until they are drawn.
 
