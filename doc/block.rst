@@ -6,8 +6,10 @@ We route two blocks with OpenROAD-flow-scripts on the ihp-sg13g2 platform.
 its own with ``row = false``, so the flow also writes its abstract LEF.
 ``nipla_demo`` holds the same chain under the compiler's instance names, the
 32-bit reference chain of kit cells on its own clock port CLKR, and one spare
-each of ``pl_lat_1``, ``maj3_1``, ``pl_lat_2`` and ``maj3_2``, so that every
-row cell is routed.
+each of ``pl_lat_1``, ``maj3_1``, ``pl_lat_2``, ``maj3_2`` and
+``pl_phgen4_1``, so that every row cell is routed. The spare ``pl_phgen4_1``
+takes CLK from the port GCLK and drives the ports GP1 to GP4, and each of its
+R pins is on its own phase's port net, so the router draws the return wire.
 
 Both take the compiler's netlist (``python -m nipla.chain`` and
 ``python -m nipla.chain.demo``) as the synthesis result, so Yosys never sees

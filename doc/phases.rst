@@ -134,7 +134,7 @@ missing budget record and a missing Liberty.
 Results
 -------
 
-``python -m nipla.study.phases --record doc/phases.json`` on commit RECORD
+``python -m nipla.study.phases --record doc/phases.json`` on commit 79f80ce
 runs the bench's four runs at each corner on the extracted cell and writes
 ``doc/phases.json``, from which the datasheet page takes its table:
 
@@ -200,23 +200,44 @@ Two rows are missed and stay in ``signoff/pending``:
   pulse wide enough to reach 0.95 at fast would lengthen the slow sequence
   further.
 * ``phgen_fmax``: at the slow corner the sequence takes 2827 ps, so the
-  highest clock is 354 MHz against the 500 MHz of the chain. Against the
-  hand schematic the extracted cell's pulses are 10 to 25 % wider and its
-  gaps 12 % longer, from the wiring of each ``go`` (23 to 33 fF) and of
-  ``late_b1`` (31 fF). The wrap from the fall of R4 to the rise of P1 takes
+  highest clock is 354 MHz against the 500 MHz of the chain. The wiring of
+  each ``go`` (23 to 33 fF) and of ``late_b1`` (31 fF) makes the extracted
+  pulses and gaps longer than the schematic's (section Second simulation). The wrap from the fall of R4 to the rise of P1 takes
   about 670 ps, against 264 ps for an inner gap, because the ready NOR3 and
   the ``wrote4`` tap drive 75 and 59 fF of wire through 1.26 um and 0.98 um
   pMOS, so ``ask_b`` falls after R4 when phase 1 waits. A buffer after the
-  ready NOR3 and a three-finger ``wrote4`` tap are the next fix. Even the
-  schematic gives a sequence of 2058 ps at slow (486 MHz), so the pulse
-  widths must also shrink there, which the fast corner's peak does not allow.
+  ready NOR3 and a three-finger ``wrote4`` tap are the next fix. Four
+  spacings of the present width and gap alone take 2216 ps at slow, so the
+  pulses must also get narrower there, which the fast corner's peak does not
+  allow with the present tracking.
 
 Second simulation
 -----------------
 
-``python -m nipla.study.phases --schematic`` runs the same bench on the hand
-schematic. On the uncommitted tree of commit 0c7ebe3, the schematic gave an
-inner gap from P1 to P2 of 155 ps at typical, against 172 ps for the
-extracted cell, and widths of 164 to 171 ps against 178 to 200 ps: the
-extraction's wiring lengthens both, by 11 and 9 to 17 %, as expected of C-only
-wiring on nets of 20 to 30 fF.
+``python -m nipla.study.phases --cross-check`` on commit 79f80ce runs the
+stops run of the bench, which starts from power-up and needs no op point, on
+the hand schematic and on the extracted cell at typical (the schematic's op
+point at rest came out with the request latch set and ``go1`` at mid-rail, a
+metastable state that the bench rejects). The first sequence gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure (ps)
+     - Schematic
+     - Extracted
+   * - Gap from P1 to P2
+     - 157.3
+     - 179.4
+   * - Gaps from P2 to P3 and P3 to P4
+     - 159.1, 159.1
+     - 185.3, 175.2
+   * - Widths of P1 to P4
+     - 171.9, 165.2, 166.0, 167.0
+     - 204.1, 180.0, 179.3, 179.2
+
+The extraction lengthens the gaps by 10 to 16 % and the widths by 8 to 19 %,
+which the wiring of the ``go`` nets (23 to 33 fF) and of ``late_b1`` (31 fF)
+accounts for; the figures are of the same size and sense in both, so the
+bench measures what the schematic predicts.

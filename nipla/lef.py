@@ -7,7 +7,7 @@ import klayout.db as db
 
 from nipla.template import HEIGHT, LAYERS, RAIL_WIDTH, SITE, SITE_WIDTH, read_cell
 
-METALS = ("Metal1", "Metal2")
+METALS = ("Metal1", "Metal2", "Metal3")
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 RAILS = {"VDD": ("POWER", HEIGHT), "VSS": ("GROUND", 0.0)}
 

@@ -1,6 +1,11 @@
 from nipla.layout.draw import LEVEL, M2_WIDTH, N_TOP, P_BOTTOM, Cell
 from nipla.layout.pl_pgen_1 import BAR, BREAK, END, NARROW, PITCH
 
+# RETURN PADS (um)
+GRID = 0.005
+VIA2 = 0.19
+PAD3 = (0.49, 0.31)      # M3.c1 endcaps left and right, M3.d area 0.152 um2
+
 # SIZES (um, nMOS and pMOS finger widths)
 FINGER = (0.60, 0.98)
 EDGE = (0.30, 0.42)          # CLK edge inverters and the replica's feedback inverter
@@ -704,7 +709,20 @@ def layout(cell):
         box = phases[index % 4 + 1]["start"]["R"]
         cell.box("Metal2.pin", *box)
         cell.label("Metal2.text", f"R{index}", (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+        return_pad(cell, f"R{index}", box)
     return x
+
+
+def return_pad(cell, net, box):
+    """Via2 and Metal3 pad on an R stub. The router found no legal access to the Metal2 stubs
+    between the cell's Metal2 tracks, so each R pin is also a Metal3 pad."""
+    x = round((box[0] + box[2]) / 2 / GRID) * GRID
+    y = round((box[1] + box[3]) / 2 / GRID) * GRID
+    cell.centred("Via2", x, y, VIA2, VIA2)
+    pad = (x - PAD3[0] / 2, y - PAD3[1] / 2, x + PAD3[0] / 2, y + PAD3[1] / 2)
+    cell.box("Metal3", *pad)
+    cell.box("Metal3.pin", *pad)
+    cell.label("Metal3.text", net, x, y)
 
 
 def draw():
