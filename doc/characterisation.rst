@@ -138,16 +138,27 @@ sequence is shared evenly by the four outputs, and each share is split between
 its two edges. The loads go on to 250 fF (``max_capacitance``), above the
 190 fF of a phase line of the 32-bit chain with its return wire.
 
-ngspice finds no operating point of the cell from scratch, so the leakage run
-sets the latching nets (the request latch, each ``go``, each replica and its
-sense and late nets, each ``pulse_b``) with ``.nodeset`` at their resting
-levels with CLK low. Its direct Newton and dynamic gmin stepping then give up
-and true gmin stepping converges. The characteriser lets that one warning
-line through and checks every resting level against the expected one. The
-timing runs take every level of that op point as ``.nodeset`` for every
-instance, and ngspice then solves five instances at once. Starting them from
-the latching nets alone took up to a minute of gmin stepping, and a supply
-ramped up from zero in 1 ns made P2 to P4 pulse before CLK rose.
+ngspice finds no operating point of the cell from scratch. From the resting
+levels of its latching nets alone it fell back on its transient op in the
+extracted cell at typical, which stopped short of rest with 150 uA flowing
+into the supply. So the leakage run first ramps the supply up over 10 ns with
+CLK held low (and then high), reads every inner net of the netlist 10 ns
+later, and starts the operating point from those levels, which ngspice then
+solves directly. The stepping warnings of ngspice are let through, an
+operating point that needed the transient op fails, and the levels with CLK
+low are checked against the expected resting levels (the request latch clear,
+the replica of phase 1 reset and those of phases 2 to 4 written). The timing
+runs start every instance from those levels as ``.nodeset``. A supply ramped
+up from zero in 1 ns instead made P2 to P4 pulse before CLK rose.
+
+Each table point is its own run of one instance, because instances in one run
+share its time steps: two instances took 2.3 times as long as one. Only the
+nine points of the cross through the middle slew (0.1 ns) and the middle load
+(0.1 pF) are run. CLK reaches the outputs only through the request latch, five
+gates ahead of any phase's output, so a point off the cross takes its load's
+value at the middle slew plus its slew's shift at the middle load.
+``python -m nipla.char.phgen --compare`` runs the whole grid against the
+cross.
 
 The characteriser fails on any phase that peaks below 0.9 of VDD, that rises
 before the phase ahead of it has fallen, that moves above 0.1 of VDD before

@@ -324,9 +324,15 @@ Nets between blocks run on Metal2:
    * - 2.98
      - local joins over the pMOS row; ``late_b`` over its tap; the R4 pin
 
-The pins are CLK (a Metal2 bar at y = 2.57), R1 to R3 and R4 (Metal2 stubs of
-0.945 by 0.20 um at y = 0.93 and 2.98) and P1 to P4 (the Metal1 levels and
-the 40 straps of each output inverter).
+The pins are CLK (a Metal2 bar at y = 2.57), R1 to R4 and P1 to P4 (the
+Metal1 levels and the 40 straps of each output inverter). Each R pin is a
+Metal2 stub of 0.945 by 0.20 um (at y = 0.93 for R1 to R3, 2.98 for R4) with
+a Via2 and a Metal3 pad of 0.49 by 0.31 um on it. The stubs alone lie between
+the cell's Metal2 tracks, and in the first routing of ``nipla_demo`` the
+detailed router kept six Metal2 spacing violations at R1 to R3 through 19
+rounds of repair, so the pads give it a way in from Metal3. They are the only
+Metal3 of the library, and ``nipla.lef`` writes Metal3 pins and obstructions
+like those of the lower metals.
 
 The cell is wide because nothing is shared between the phase blocks and the
 wrap from phase 4 to phase 1 crosses the whole cell. In the first drawing,

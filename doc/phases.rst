@@ -134,7 +134,7 @@ missing budget record and a missing Liberty.
 Results
 -------
 
-``python -m nipla.study.phases --record doc/phases.json`` on commit 79f80ce
+``python -m nipla.study.phases --record doc/phases.json`` on commit 4a340d8
 runs the bench's four runs at each corner on the extracted cell and writes
 ``doc/phases.json``, from which the datasheet page takes its table:
 
@@ -214,7 +214,7 @@ Two rows are missed and stay in ``signoff/pending``:
 Second simulation
 -----------------
 
-``python -m nipla.study.phases --cross-check`` on commit 79f80ce runs the
+``python -m nipla.study.phases --cross-check`` on commit 79f80ce (before the Metal3 pads of the R pins) runs the
 stops run of the bench, which starts from power-up and needs no op point, on
 the hand schematic and on the extracted cell at typical (the schematic's op
 point at rest came out with the request latch set and ``go1`` at mid-rail, a

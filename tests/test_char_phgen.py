@@ -159,3 +159,15 @@ def test_deviation_takes_the_largest_difference_in_either_order():
 def test_clock_delay_levels_follow_clk():
     assert phgen.clock_delay(VDD, 0) == {"clk_d1": VDD, "clk_d2": 0.0, "clk_d": VDD}
     assert phgen.clock_delay(VDD, 1) == {"clk_d1": 0.0, "clk_d2": VDD, "clk_d": 0.0}
+
+
+def test_inner_nets_leave_out_the_ports(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt pl_phgen4_1 CLK P1 VDD VSS\n"
+                    "X0 go1 CLK mid VSS sg13_lv_nmos w=0.6u l=0.13u\n"
+                    "X1 P1 go1 VDD VDD sg13_lv_pmos w=0.98u l=0.13u\n"
+                    "C0 go1 VSS 1.2f\nC1 mid 0 0.3f\n.ends\n")
+    assert phgen.inner_nets(path, "pl_phgen4_1") == ["go1", "mid"]
+    path.write_text(".subckt pl_phgen4_1 CLK P1 VDD VSS\nX0 P1 CLK VSS VSS sg13_lv_nmos w=0.6u l=0.13u\n.ends\n")
+    with pytest.raises(phgen.PhaseError, match="no inner net"):
+        phgen.inner_nets(path, "pl_phgen4_1")

@@ -11,21 +11,21 @@ module pl_phgen4_1 (CLK, P1, P2, P3, P4, R1, R2, R3, R4);
   // output. The R inputs close the loop in silicon and are not modelled here.
   initial {P1, P2, P3, P4} = 4'b0;
   always @(posedge CLK) begin
-    P1 <= #(0.422175) 1'b1;
-    P1 <= #(0.624846) 1'b0;
-    P2 <= #(0.772391) 1'b1;
-    P2 <= #(0.954042) 1'b0;
-    P3 <= #(1.10802) 1'b1;
-    P3 <= #(1.28913) 1'b0;
-    P4 <= #(1.43364) 1'b1;
-    P4 <= #(1.61459) 1'b0;
+    P1 <= #(0.422194) 1'b1;
+    P1 <= #(0.624867) 1'b0;
+    P2 <= #(0.772435) 1'b1;
+    P2 <= #(0.954085) 1'b0;
+    P3 <= #(1.10808) 1'b1;
+    P3 <= #(1.2892) 1'b0;
+    P4 <= #(1.43372) 1'b1;
+    P4 <= #(1.61468) 1'b0;
   end
 
   specify
-    (posedge CLK => (P1 +: 1'b1)) = (0.422175, 0.624846);
-    (posedge CLK => (P2 +: 1'b1)) = (0.772391, 0.954042);
-    (posedge CLK => (P3 +: 1'b1)) = (1.10802, 1.28913);
-    (posedge CLK => (P4 +: 1'b1)) = (1.43364, 1.61459);
+    (posedge CLK => (P1 +: 1'b1)) = (0.422194, 0.624867);
+    (posedge CLK => (P2 +: 1'b1)) = (0.772435, 0.954085);
+    (posedge CLK => (P3 +: 1'b1)) = (1.10808, 1.2892);
+    (posedge CLK => (P4 +: 1'b1)) = (1.43372, 1.61468);
   endspecify
 endmodule
 `endcelldefine

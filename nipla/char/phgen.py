@@ -29,15 +29,19 @@ MIDDLE = 2               # slew and load index of the cross
 RUNT = 0.9               # a pulse must reach this share of vdd
 SECOND = 0.1             # and nothing above this share may follow the fourth pulse
 # OP POINT
-# ngspice finds no op point of the resting cell from scratch. Given the levels of its latching
-# nets it gets there by true gmin stepping, or, in the extracted cell at typical, by its transient
-# op once gmin and source stepping have given up. These three warnings are let through, and the
-# levels found are checked against the expected ones; a failed transient op is still an error.
+# ngspice finds no op point of the resting cell from scratch, and from the levels of its latching
+# nets alone it fell back on its transient op in the extracted cell at typical, which stopped short
+# of rest (150 uA into the supply). So a transient from a supply ramp gives every inner net's level
+# first, and the op point starts from those. The stepping warnings are let through, an op point
+# that needed the transient op fails, and the levels found are checked against the expected ones.
 # The timing runs then start from that op point, which ngspice solves at once; from the latching
 # nets alone five instances took up to a minute of gmin stepping, and a supply ramped up from zero
 # in 1 ns made P2 to P4 pulse before CLK rose.
 OP_WARNINGS = ("Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed",
                "Warning: source stepping failed")
+SETTLE_RAMP = 10.0       # ns, supply and CLK ramp of the run that guesses the op point
+SETTLE_STOP = 20.0
+SETTLE_STEP = 0.1
 
 
 class PhaseError(Exception):
@@ -177,17 +181,58 @@ def rest_run(cell, corner, folder, path, level, nodesets, allowed=()):
     return found["supply"], output
 
 
-def leakage_run(cell, corner, folder, path):
-    """Leakage with CLK low and high, and every level at rest with CLK low. The second op point
-    starts from the first one's levels."""
+def inner_nets(path, cell):
+    """Nets of the cell's netlist that are not ports, from its devices and capacitors."""
+    text = Path(path).read_text()
+    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b", text)
+    if not body:
+        raise PhaseError(f"{path}: no .subckt {cell} closed by .ends")
+    nets = set()
+    for line in body.group(0).splitlines()[1:]:
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0][0] in "Xx" and len(fields) > 5:
+            nets.update(fields[1:5])
+        elif fields[0][0] in "Cc" and len(fields) > 3:
+            nets.update(fields[1:3])
+    found = sorted(nets - set(ports(path, cell)) - {"0"})
+    if not found:
+        raise PhaseError(f"{path}: {cell} has no inner net")
+    return found
+
+
+def settle_run(cell, corner, folder, path, level):
+    """Every inner net after the supply has ramped up with CLK held at level, as the op point's guess."""
     vdd = spice.CORNERS[corner][1]
-    low, output = rest_run(cell, corner, Path(folder) / "low", path, 0, rest_state(vdd), OP_WARNINGS)
-    levels = resting_levels(output, vdd)
-    # With CLK high the edge delay holds its other levels; from the levels of CLK low the op point
-    # came out with P1 at half of vdd at the slow and fast corners.
-    high_levels = dict(levels, **clock_delay(vdd, 1))
-    high, _ = rest_run(cell, corner, Path(folder) / "high", path, 1, high_levels, OP_WARNINGS)
-    states = [{"when": "!CLK", "value": vdd * low * 1e12}, {"when": "CLK", "value": vdd * high * 1e12}]
+    nets = inner_nets(path, cell)
+    nodes = {"CLK": "clk", "VDD": "vdd", "VSS": "0"}
+    for phase in range(1, PHASES + 1):
+        nodes[f"P{phase}"] = nodes[f"R{phase}"] = f"p{phase}"
+    lines = [f"* {cell} settling with CLK at {level}", spice.header(corner).rstrip(), f".include {path}",
+             f"x0 {' '.join(nodes[name] for name in ports(path, cell))} {cell}",
+             f"vdd vdd 0 pwl(0 0 {SETTLE_RAMP}n {vdd})", f"vclk clk 0 pwl(0 0 {SETTLE_RAMP}n {level * vdd})",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             f"tran {SETTLE_STEP}n {SETTLE_STOP}n uic",
+             "wrdata levels.txt " + " ".join(f"v(x0.{net})" for net in nets), ".endc", ".end", ""]
+    spice.simulate("\n".join(lines), folder)
+    waves = measure.Waves.read(Path(folder) / "levels.txt")
+    return {net: waves[f"v(x0.{net})"][-1] for net in nets}
+
+
+def leakage_run(cell, corner, folder, path):
+    """Leakage with CLK low and high, and every level at rest with CLK low. Each op point starts
+    from the levels that a supply ramp left."""
+    vdd = spice.CORNERS[corner][1]
+    states, levels = [], None
+    for level, when in ((0, "!CLK"), (1, "CLK")):
+        guess = settle_run(cell, corner, Path(folder) / f"settle{level}", path, level)
+        current, output = rest_run(cell, corner, Path(folder) / f"rest{level}", path, level, guess, OP_WARNINGS)
+        if "Transient op started" in output:
+            raise PhaseError(f"the op point with CLK at {level} needed ngspice's transient op, which may stop short of it")
+        if level == 0:
+            levels = resting_levels(output, vdd)
+        states.append({"when": when, "value": vdd * current * 1e12})
     return states, levels
 
 
