@@ -315,9 +315,10 @@ Cases found by our own runs after the reviews, in the same form.
      - * ``pgen_margin_mismatch`` (bench ``pgen``, ``signoff run`` on commit
          ded38b0): least margin 37.7 ps over the 30 samples, so the row holds
          (pulse width note, section On the routed chain).
-       * pending: row ``pulse:pl_pgen_1:mismatch_width``; the tracking width is
-         reused by ``pl_phgen4_1`` (issue: pl_phgen4_1, the four-phase
-         non-overlap controller)
+       * pending: row ``pulse:pl_pgen_1:mismatch_width``. ``pl_phgen4_1`` draws
+         its replicas with 1.40 um write devices in three fingers and a
+         1.96 um reset, against 0.60 and 0.15 um and 0.30 um in
+         ``pl_pgen_1``, but its spread under mismatch is not measured yet.
 
 Review of the phase generator plan
 ----------------------------------
