@@ -47,16 +47,19 @@ Floorplans
      - 0.45
      - 56
    * - ``nipla_demo``
-     - 172.8 x 173.88
-     - 132.48 x 128.52
-     - 34 x 276
-     - 8,698
-     - 0.51
+     - 384 x 128.52
+     - 344.16 x 83.16
+     - 22 x 717
+     - 10,077
+     - 0.35
      - 0.60
-     - 251
+     - 253
 
 Cell area, utilization and instance count are the ones that floorplanning
 prints (``build/orfs/logs/ihp-sg13g2/DESIGN/base/2_1_floorplan.log``). The
+``nipla_demo`` row is that of ``make block`` on the tree of commit 4a340d8,
+whose core was widened from 132.48 um so that ``pl_phgen4_1`` (325.44 um)
+fits in a row. The
 core starts about 20 um inside the die, which leaves room for the platform's
 power ring. Its corners sit on multiples of the 0.48 um site and the 3.78 um
 row, because floorplanning moves a core edge that is off the row grid up to

@@ -427,9 +427,52 @@ The jobs took, at the three corners:
 The double-drive cells cost about a quarter more than their unit cells,
 because every delay run carries a sixth load.
 
+In ``.ci/run`` on a clean clone of commit 169c18e on two cores, with the
+warm-started searches and ``pl_phgen4_1``, the characterisation stage of the
+seven cells took 770 s:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Cell
+     - One job (s)
+     - Three corners (CPU-s)
+   * - ``tplat_1``
+     - 145 to 163
+     - 463
+   * - ``pl_phgen4_1``
+     - 112 to 144
+     - 380
+   * - ``pl_lat_2``
+     - 48 to 62
+     - 163
+   * - ``pl_lat_1``
+     - 41 to 44
+     - 128
+   * - ``pl_pgen_1``
+     - 41 to 44
+     - 128
+   * - ``maj3_2``
+     - 46 to 49
+     - 142
+   * - ``maj3_1``
+     - 31 to 34
+     - 97
+
+Against the run of commit 4250ade the latch jobs took about half as long. The
+warm-started searches account for a quarter to a third of that (section
+Method). The rest is the machine: other work shared it during the earlier
+run, and ran only on the other six cores during this one.
+
+The cross of ``pl_phgen4_1`` was held against the whole grid with
+``python -m nipla.char.phgen --compare`` at typ_1p20V_25C on commit 169c18e:
+the largest difference over the four arcs is 0.31 ps in ``cell_rise``,
+0.21 ps in ``cell_fall``, 1.13 ps in ``rise_transition`` and 1.05 ps in
+``fall_transition``.
+
 Projected to the eleven cells of the plan, with ``pl_tmp_1`` costing as much
-as ``pl_lat_1``, ``tplatv_1`` as much as ``tplat_1``, the filters as much as
-``maj3_1`` and ``pl_phgen4_1`` as much as ``pl_pgen_1``, the three corners need
-about 4,100 CPU-seconds, or 34 minutes on two cores. That is over the
-15 minutes of the CI budget. The two redundant latches alone take about
-1,970 CPU-seconds, nearly half, mainly in their setup and hold searches.
+as ``pl_lat_1``, ``tplatv_1`` as much as ``tplat_1`` and the filters as much
+as ``maj3_1``, the three corners need about 2,300 CPU-seconds, or 19 minutes
+on two cores, over the 15 minutes of the CI budget. The two redundant latches
+take about 930 CPU-seconds of it.

@@ -220,9 +220,13 @@ it.
          at 2 ps, one process for each cell and corner. Both cells at three
          corners took 187 s on two cores (``taskset -c 0,1``).
        * ``.ci/run`` on a clean clone of commit 4250ade on two cores: the
-         characterisation stage of six cells took 1,163 s. Projected to the
-         eleven cells, about 34 minutes on two cores, so the 15-minute budget
-         is not met yet (see the characterisation note, section Run time).
+         characterisation stage of six cells took 1,163 s.
+       * ``.ci/run`` on a clean clone of commit 169c18e on two cores, with
+         searches that start from a plane through three neighbours and holds
+         that start from the window search's trials, and ``pl_phgen4_1`` run
+         on a cross of nine points: seven cells in 770 s. Projected to the
+         eleven cells, about 19 minutes, so the 15-minute budget is not met
+         yet (see the characterisation note, section Run time).
    * - R8
      - ``chain_shift`` over 200 cycles costs about 26 CPU-minutes at three
        corners, and each chain-generator fault needs ORFS, extraction and a

@@ -67,16 +67,18 @@ At each corner it makes four runs:
 
 The stops, fast and above runs only count pulses and time whole sequences,
 so the latches of each line are lumped into their P pin capacitance from the
-Liberty. Lumping them all in the main run raised the peak at typical by 0.017
-of VDD and the least gap by 3.5 ps, against the same run with all 44 latches
-(``python -m nipla.study.phases --schematic --real 1`` and ``--real 11`` at
-typical and slow on the uncommitted tree of commit 0c7ebe3), so the main run
-keeps them.
+Liberty. In the main run, ten of the eleven latches of each line lumped in the
+same way raised the lowest peak at typical by 0.017 of VDD and the least gap
+by 3.5 ps, against the run with all eleven (``python -m nipla.study.phases
+--schematic --real 1`` and ``--real 11`` at typical and slow, on the hand
+schematic of the uncommitted tree of commit 0c7ebe3, before the tap
+inverters), so the main run keeps them all.
 
-The main and fast runs start from the op point of the cell at rest, which a
-run of the cell alone finds first, as in its characterisation. From a supply
-ramped up in 1 ns the extracted cell gave pulses on P2 to P4 before the first
-edge.
+The main, fast and above runs start from the op point of the cell at rest. A
+run of the cell alone finds it first from the resting levels of its latching
+nets, its levels are checked, and they seed the op point of each run. From a
+supply ramped up in 1 ns the extracted cell gave pulses on P2 to P4 before the
+first edge.
 
 The highest clock is the lower of two: the one whose period equals the
 sequence period, above which phase 1 waits and edges are dropped, and the one
@@ -210,6 +212,23 @@ Two rows are missed and stay in ``signoff/pending``:
   spacings of the present width and gap alone take 2216 ps at slow, so the
   pulses must also get narrower there, which the fast corner's peak does not
   allow with the present tracking.
+
+Routing
+-------
+
+The spare ``pl_phgen4_1`` of ``nipla_demo`` routes with no violation left,
+with each R pin on its own phase's port net (routed blocks note). With the R pins
+as Metal2 stubs only, the detailed router kept six Metal2 spacing violations
+at R1 to R3; the Metal3 pads on them removed those (layout note, section
+pl_phgen4_1). Pin access is slow: ``flow/scripts/pin_access.tcl`` with
+``NIPLA_PA_MASTERS=pl_phgen4_1`` on the placed demonstration block of commit
+4a340d8 took 370 s on one thread for the one instance, against 15 to 20 s for
+``tplat_1`` or ``pl_pgen_1``, and the global routing step of the block took
+356 s in ``make block`` on the tree of that commit on eight cores. Its P
+pins are the three Metal1 levels and the 40 straps of each output inverter
+(84 rectangles a pin), over 961 Metal1
+rectangles of obstruction. In a trial whose generator is not kept, P pins
+without the straps left the router no access point for P1 at all.
 
 Second simulation
 -----------------
