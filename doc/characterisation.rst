@@ -152,7 +152,9 @@ runs start every instance from those levels as ``.nodeset``. A supply ramped
 up from zero in 1 ns instead made P2 to P4 pulse before CLK rose.
 
 Each table point is its own run of one instance, because instances in one run
-share its time steps: two instances took 2.3 times as long as one. Only the
+share its time steps: in a trial at slow on the extracted cell of the tree of
+commit 79f80ce, with a script that is not kept, two instances took 2.3 times
+as long as one. Only the
 nine points of the cross through the middle slew (0.1 ns) and the middle load
 (0.1 pF) are run. CLK reaches the outputs only through the request latch, five
 gates ahead of any phase's output, so a point off the cross takes its load's

@@ -335,7 +335,11 @@ Metal3 of the library, and ``nipla.lef`` writes Metal3 pins and obstructions
 like those of the lower metals.
 
 The cell is wide because nothing is shared between the phase blocks and the
-wrap from phase 4 to phase 1 crosses the whole cell. In the first drawing,
+wrap from phase 4 to phase 1 crosses the whole cell. The wiring figures below
+are the sums of the capacitors on each net in the netlist that
+``signoff extract build/scratch/phgen_layout.toml pl_phgen4_1`` wrote, on the
+uncommitted trees of commit 0c7ebe3 (first drawing) and of commit 79f80ce
+(with the taps). In the first drawing,
 without the taps, the P4 net carried 108 fF of wiring back to the phase 1
 NOR3, and ``late2`` and ``late4`` 26 and 59 fF to the control logic, which
 made phases 2 and 4 about 90 ps wider than phases 1 and 3 at the slow corner.
@@ -353,7 +357,7 @@ Cell sizes
 ----------
 
 The areas are the figure ``CELL.area_um2`` of
-``signoff run signoff/nipla.toml --only lvs`` on commit 061322b (``maj3_1`` and ``tplat_1`` on commit b968aab, ``pl_pgen_1`` on commit ded38b0, ``pl_lat_2`` and ``maj3_2`` from ``signoff run signoff/nipla.toml`` on commit ef2fa5b). The kit's ``sg13g2_dlhq_1`` is
+``signoff run signoff/nipla.toml --only lvs`` on commit 061322b (``maj3_1`` and ``tplat_1`` on commit b968aab, ``pl_pgen_1`` on commit ded38b0, ``pl_lat_2`` and ``maj3_2`` from ``signoff run signoff/nipla.toml`` on commit ef2fa5b, ``pl_phgen4_1`` from the same command in ``.ci/run`` on commit 169c18e). The kit's ``sg13g2_dlhq_1`` is
 given for comparison.
 
 .. list-table::
